@@ -1,0 +1,52 @@
+modulator from power-up with a -6 dBFS carrier at fs/4
+
+.include blocks/gates.spice
+.include blocks/pair_switches.spice
+.include blocks/resonator1.spice
+.include blocks/resonator2.spice
+.include blocks/summer.spice
+.include blocks/modulator.spice
+
+.param amplitude=0.15
+.param fin=100k
+
+* supply, references and bias ramp up in 1 us while the clock runs
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vrp vrp_src 0 pwl(0 0 1u {vrefp})
+vrn vrn_src 0 pwl(0 0 1u {vrefn})
+vcm vcm_src 0 pwl(0 0 1u {vcm})
+rrp vrp_src vrefp 50
+rrn vrn_src vrefn 50
+rcm vcm_src vcm 50
+crp vrefp 0 1n
+crn vrefn 0 1n
+ccm vcm 0 1n
+ibias vdd ibias pwl(0 0 1u 2u)
+
+vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 1.245u 2.5u)
+rclk clk_src clk 50
+
+* input through 1 kOhm per side
+vinp sinp 0 sin({vcm} {amplitude} {fin} 0 0 0)
+vinn sinn 0 sin({vcm} {-amplitude} {fin} 0 0 0)
+rinp sinp inp 1k
+rinn sinn inn 1k
+
+xdut vdd 0 inp inn vrefp vrefn vcm clk ibias bit modulator
+cbit bit 0 10f
+
+.save v(bit) v(vdd) i(vvdd) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+
+.control
+tran 2.5u 400u
+meas tran supply_ua avg i(vvdd) from=80u to=400u
+let power_uw = -supply_ua * {vdd} * 1e6
+print power_uw
+meas tran y1_peak_v max v(xdut.y1p) from=80u to=400u
+rusage time
+print length(time)
+linearize v(bit) v(vdd)
+let decision = sgn(v(bit) - 0.5 * v(vdd))
+wrdata bits.txt decision
+.endc
+.end
