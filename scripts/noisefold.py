@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+
+import numpy as np
+
+from loop import BAND, CARRIER, FS, OSR
+
+BOLTZMANN = 1.380649e-23
+
+
+def fold(freq, psd, fs=FS, grid=None):
+    """One-sided PSD of the sampled noise on [0, fs/2], summed over every image |f + k fs|."""
+    freq, psd = np.asarray(freq, dtype=float), np.asarray(psd, dtype=float)
+    if grid is None:
+        grid = np.linspace(0, fs / 2, 2001)
+    images = int(np.ceil(freq[-1] / fs)) + 1
+    shifted = np.abs(grid[:, None] + fs * np.arange(-images, images + 1))
+
+    # beyond the last .noise point the PSD is taken as zero
+    return grid, np.interp(shifted, freq, psd, right=0.0).sum(axis=1)
+
+
+def inband_power(freq, psd, fs=FS, center=CARRIER, width=BAND, points=401):
+    grid = np.linspace(center - width / 2, center + width / 2, points)
+    _, folded = fold(freq, psd, fs, grid)
+    return np.trapezoid(folded, grid)
+
+
+def refer_to_input(psd_out, beta, cp, cs):
+    """OTA output noise of the integrating phase referred to the modulator input."""
+    return np.asarray(psd_out) * beta**2 * (1 + cp / cs) ** 2
+
+
+def sampling_ktc(cs, temperature, osr=OSR):
+    """In-band differential kT/C power of the sampling phase in V^2."""
+    return 2 * BOLTZMANN * temperature / (cs * osr)
+
+
+def read_psd(path):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"cannot read noise file {path}: {error}")
+    if data.shape[1] != 2 or len(data) < 2:
+        raise ValueError(f"{path}: expected rows of 'frequency_hz psd_v2_per_hz', found shape {data.shape}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0) or np.any(data[:, 1] < 0):
+        raise ValueError(f"{path}: frequencies must rise and PSD values must be finite and non-negative")
+    return data[:, 0], data[:, 1]
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="In-band input-referred noise from the OTA output PSD of a .noise run "
+        "with the integrating-phase switches held (two columns: Hz, V^2/Hz).")
+    parser.add_argument("psd_file")
+    parser.add_argument("--beta", type=float, required=True, help="feedback factor in the integrating phase")
+    parser.add_argument("--cp", type=float, required=True, help="summing-node parasitic in F")
+    parser.add_argument("--cs", type=float, required=True, help="sampling capacitor in F")
+    parser.add_argument("--temperature", type=float, required=True, help="in K, for the sampling kT/C")
+    args = parser.parse_args()
+
+    try:
+        freq, psd = read_psd(args.psd_file)
+    except ValueError as error:
+        sys.exit(f"noisefold: {error}")
+
+    ota = inband_power(freq, refer_to_input(psd, args.beta, args.cp, args.cs))
+    ktc = sampling_ktc(args.cs, args.temperature)
+    print(f"ota_noise_uvrms = {np.sqrt(ota) * 1e6:.3f}")
+    print(f"ktc_noise_uvrms = {np.sqrt(ktc) * 1e6:.3f}")
+    print(f"input_noise_uvrms = {np.sqrt(ota + ktc) * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,71 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from noisefold import fold, inband_power, refer_to_input, sampling_ktc
+
+SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "noisefold.py"
+FS = 400e3
+S0 = 4e-16
+
+
+def flat(bandwidth, points=4001):
+    freq = np.concatenate([np.geomspace(1, bandwidth, points), [bandwidth * 1.000001]])
+    psd = np.where(freq <= bandwidth, S0, 0.0)
+    return freq, psd
+
+
+def test_flat_psd_folds_to_2_s0_b_over_fs():
+    bandwidth = 60.3 * FS
+    _, folded = fold(*flat(bandwidth), FS)
+    assert folded == pytest.approx(2 * S0 * bandwidth / FS, rel=0.01)
+    assert inband_power(*flat(bandwidth)) == pytest.approx(2 * S0 * bandwidth / FS * 4e3, rel=0.01)
+
+
+def test_folding_keeps_the_power():
+    freq = np.geomspace(1, 1e9, 20001)
+    psd = S0 / (1 + (freq / 3e6) ** 2)
+    grid = np.linspace(0, FS / 2, 2001)
+    _, folded = fold(freq, psd, FS, grid)
+    assert np.trapezoid(folded, grid) == pytest.approx(np.trapezoid(psd, freq), rel=0.01)
+
+
+def test_input_referral_with_known_beta():
+    beta, cp, cs = 0.6, 0.2e-12, 1e-12
+    assert refer_to_input(S0, beta, cp, cs) == pytest.approx(S0 * 0.36 * 1.44, rel=1e-12)
+
+    # the same through the folding, against a hand value that holds beta^2 = 0.36
+    bandwidth = 20.5 * FS
+    freq, psd = flat(bandwidth)
+    expected = 2 * S0 * bandwidth / FS * 4e3 * 0.36 * 1.44
+    assert inband_power(freq, refer_to_input(psd, beta, cp, cs)) == pytest.approx(expected, rel=0.01)
+
+
+def test_ktc_at_358_k_and_1_pf():
+    assert np.sqrt(sampling_ktc(1e-12, 358.0)) == pytest.approx(14.06e-6, rel=0.005)
+
+
+def test_command_line(tmp_path):
+    freq, psd = flat(20.5 * FS)
+    path = tmp_path / "onoise.txt"
+    np.savetxt(path, np.column_stack([freq, psd]))
+    result = subprocess.run([sys.executable, str(SCRIPT), str(path), "--beta", "0.6", "--cp", "0.2e-12",
+                             "--cs", "1e-12", "--temperature", "358"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(number) for name, number in (line.split(" = ") for line in result.stdout.splitlines())}
+    ota = np.sqrt(2 * S0 * 20.5 * 4e3 * 0.36 * 1.44) * 1e6
+    assert figures["ota_noise_uvrms"] == pytest.approx(ota, rel=0.01)
+    assert figures["ktc_noise_uvrms"] == pytest.approx(14.06, rel=0.005)
+    assert figures["input_noise_uvrms"] == pytest.approx(np.hypot(ota, 14.06), rel=0.01)
+
+
+def test_command_line_rejects_a_bad_file(tmp_path):
+    path = tmp_path / "onoise.txt"
+    path.write_text("1e3 1e-16\n2e3 nan\n")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(path), "--beta", "0.6", "--cp", "0",
+                             "--cs", "1e-12", "--temperature", "300"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "noisefold:" in result.stderr
