@@ -2,9 +2,31 @@ ota1 loop gain in both phases
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vcmsrc vcmr 0 {vcm}
-rcm vcmr vcm 50
-ccm vcm 0 1n
+* one reference per copy, so that the injections do not meet on a shared vcm
+vr2v vr2v 0 {vcm}
+rr2v vr2v vcm2v 50
+cr2v vcm2v 0 1n
+vr2i vr2i 0 {vcm}
+rr2i vr2i vcm2i 50
+cr2i vcm2i 0 1n
+vr1v vr1v 0 {vcm}
+rr1v vr1v vcm1v 50
+cr1v vcm1v 0 1n
+vr1i vr1i 0 {vcm}
+rr1i vr1i vcm1i 50
+cr1i vcm1i 0 1n
+vrcv vrcv 0 {vcm}
+rrcv vrcv vcmcv 50
+crcv vcmcv 0 1n
+vrci vrci 0 {vcm}
+rrci vrci vcmci 50
+crci vcmci 0 1n
+vrpv vrpv 0 {vcm}
+rrpv vrpv vcmpv 50
+crpv vcmpv 0 1n
+vrpi vrpi 0 {vcm}
+rrpi vrpi vcmpi 50
+crpi vcmpi 0 1n
 
 * integrating phase p2: feedback Cr1, input Cs1 + Cg + parasitic, light output
 .subckt net2 op on ip in vcm vss
@@ -54,73 +76,73 @@ lsn dn in 1g
 
 * p2, differential voltage injection
 i2v vdd b2v 1u
-x2v vdd vss i2vp i2vn a2vp a2vn vcm b2v ota1
+x2v vdd vss i2vp i2vn a2vp a2vn vcm2v b2v ota1
 v2vp o2vp a2vp dc 0 ac 1
 v2vn o2vn a2vn dc 0 ac -1
-xn2v o2vp o2vn i2vp i2vn vcm vss net2
+xn2v o2vp o2vn i2vp i2vn vcm2v vss net2
 
 * p2, differential current injection
 i2i vdd b2i 1u
-x2i vdd vss i2ip i2in a2ip a2in vcm b2i ota1
+x2i vdd vss i2ip i2in a2ip a2in vcm2i b2i ota1
 v2iap m2ip a2ip 0
 v2ian m2in a2in 0
 v2ibp m2ip o2ip 0
 v2ibn m2in o2in 0
 i2ipj 0 m2ip dc 0 ac 1
 i2inj 0 m2in dc 0 ac -1
-xn2i o2ip o2in i2ip i2in vcm vss net2
+xn2i o2ip o2in i2ip i2in vcm2i vss net2
 
 * p1, differential voltage injection
 i1v vdd b1v 1u
-x1v vdd vss i1vp i1vn a1vp a1vn vcm b1v ota1
+x1v vdd vss i1vp i1vn a1vp a1vn vcm1v b1v ota1
 v1vp o1vp a1vp dc 0 ac 1
 v1vn o1vn a1vn dc 0 ac -1
-xn1v o1vp o1vn i1vp i1vn vcm vss net1
+xn1v o1vp o1vn i1vp i1vn vcm1v vss net1
 
 * p1, differential current injection
 i1i vdd b1i 1u
-x1i vdd vss i1ip i1in a1ip a1in vcm b1i ota1
+x1i vdd vss i1ip i1in a1ip a1in vcm1i b1i ota1
 v1iap m1ip a1ip 0
 v1ian m1in a1in 0
 v1ibp m1ip o1ip 0
 v1ibn m1in o1in 0
 i1ipj 0 m1ip dc 0 ac 1
 i1inj 0 m1in dc 0 ac -1
-xn1i o1ip o1in i1ip i1in vcm vss net1
+xn1i o1ip o1in i1ip i1in vcm1i vss net1
 
 * common-mode loop in p2, as the sum of its two paths: the sense path broken
 * at the sense pair gate with the inputs held (the probe sits across the cell's
 * xrcm resistor), and the path through the feedback capacitors and the inputs
 * broken at the outputs with the sense gate held
 icv vdd bcv 1u
-xcv vdd vss icvp icvn ocvp ocvn vcm bcv ota1
+xcv vdd vss icvp icvn ocvp ocvn vcmcv bcv ota1
 vcv xcv.cmg xcv.ocm dc 0 ac 1
-xncv ocvp ocvn icvp icvn vcm vss net2
-chcvp icvp vcm 1
-chcvn icvn vcm 1
+xncv ocvp ocvn icvp icvn vcmcv vss net2
+chcvp icvp vcmcv 1
+chcvn icvn vcmcv 1
 ici vdd bci 1u
-xci vdd vss icip icin ocip ocin vcm bci ota1
+xci vdd vss icip icin ocip ocin vcmci bci ota1
 vci xci.cmg xci.ocm 0
 icij 0 xci.cmg dc 0 ac 1
-xnci ocip ocin icip icin vcm vss net2
-chcip icip vcm 1
-chcin icin vcm 1
+xnci ocip ocin icip icin vcmci vss net2
+chcip icip vcmci 1
+chcin icin vcmci 1
 
 ipv vdd bpv 1u
-xpv vdd vss ipvp ipvn apvp apvn vcm bpv ota1
+xpv vdd vss ipvp ipvn apvp apvn vcmpv bpv ota1
 vpvp opvp apvp dc 0 ac 1
 vpvn opvn apvn dc 0 ac 1
-xnpv opvp opvn ipvp ipvn vcm vss net2
+xnpv opvp opvn ipvp ipvn vcmpv vss net2
 chpv xpv.cmg vss 1
 ipi vdd bpi 1u
-xpi vdd vss ipip ipin apip apin vcm bpi ota1
+xpi vdd vss ipip ipin apip apin vcmpi bpi ota1
 vpiap mpip apip 0
 vpian mpin apin 0
 vpibp mpip opip 0
 vpibn mpin opin 0
 ipipj 0 mpip dc 0 ac 1
 ipinj 0 mpin dc 0 ac 1
-xnpi opip opin ipip ipin vcm vss net2
+xnpi opip opin ipip ipin vcmpi vss net2
 chpi xpi.cmg vss 1
 
 .control
@@ -159,7 +181,6 @@ meas ac ph_p1 find t1ph when t1db=0 fall=1
 meas ac fc_cm when tcdb=0 fall=1
 meas ac ph_cm find tcph when tcdb=0 fall=1
 meas ac t2_lf find t2db at=1k
-print db(ts) 180/pi*cph(ts) db(tp) 180/pi*cph(tp) > /tmp/otagen/cm.txt
 meas ac tc_lf find tcdb at=1k
 
 let gbw_mhz = gbw/1e6

@@ -7,7 +7,7 @@ rcm vcmr vcm 50
 ccm vcm 0 1n
 ibias vdd ibias 1u
 
-* dc servo and ac drive
+* differential dc servo, open above a few mHz, and the ac drive
 esp sdp vcm outn outp 0.5
 esn sdn vcm outp outn 0.5
 lfbp sdp fbp 1g
@@ -39,45 +39,35 @@ xdut vdd vss inp inn outp outn vcm ibias ota1
 
 .control
 op
-let idd = -i(vdd)
-let ocm = (v(outp) + v(outn))/2
-let ofs = v(outp) - v(outn)
-let vfp = v(xdut.fp)
-let vxp = v(xdut.xp)
-let vtail = v(xdut.tail)
-let vcasc = v(xdut.vcasc)
-echo "supply_ua = $&idd" 
-let m_tail = 1000*(@n.xdut.xmt.nsg13_lv_nmos[vds] - @n.xdut.xmt.nsg13_lv_nmos[vdss])
-let m_in1 = 1000*(@n.xdut.xm1.nsg13_lv_nmos[vds] - @n.xdut.xm1.nsg13_lv_nmos[vdss])
-let m_in2 = 1000*(@n.xdut.xm2.nsg13_lv_nmos[vds] - @n.xdut.xm2.nsg13_lv_nmos[vdss])
-let m_c1 = 1000*(@n.xdut.xm3.nsg13_lv_nmos[vds] - @n.xdut.xm3.nsg13_lv_nmos[vdss])
-let m_c2 = 1000*(@n.xdut.xm4.nsg13_lv_nmos[vds] - @n.xdut.xm4.nsg13_lv_nmos[vdss])
-let m_l1 = 1000*(@n.xdut.xm5.nsg13_lv_pmos[vds] - @n.xdut.xm5.nsg13_lv_pmos[vdss])
-let m_l2 = 1000*(@n.xdut.xm6.nsg13_lv_pmos[vds] - @n.xdut.xm6.nsg13_lv_pmos[vdss])
-show n.xdut.xmb0.nsg13_lv_nmos : vds vgs vdss ids gm gds
-show n.xdut.xmbn.nsg13_lv_nmos : vds vgs vdss ids gm gds
-show n.xdut.xmbc.nsg13_lv_nmos : vds vgs vdss ids gm gds
-show n.xdut.xmbp.nsg13_lv_pmos : vds vgs vdss ids gm gds
-show n.xdut.xmrp.nsg13_lv_pmos : vds vgs vdss ids gm gds
-show n.xdut.xmrc.nsg13_lv_nmos : vds vgs vdss ids gm gds
-show n.xdut.xmrr.nsg13_lv_nmos : vds vgs vdss ids gm gds
-show n.xdut.xmt.nsg13_lv_nmos : vds vgs vdss ids gm gds
-show n.xdut.xm1.nsg13_lv_nmos : vds vgs vdss ids gm gds
-show n.xdut.xm2.nsg13_lv_nmos : vds vgs vdss ids gm gds
-show n.xdut.xm3.nsg13_lv_nmos : vds vgs vdss ids gm gds
-show n.xdut.xm4.nsg13_lv_nmos : vds vgs vdss ids gm gds
-show n.xdut.xm5.nsg13_lv_pmos : vds vgs vdss ids gm gds
-show n.xdut.xm6.nsg13_lv_pmos : vds vgs vdss ids gm gds
-show n.xdut.xmct.nsg13_lv_nmos : vds vgs vdss ids gm gds
-show n.xdut.xms1.nsg13_lv_nmos : vds vgs vdss ids gm gds
-show n.xdut.xms2.nsg13_lv_nmos : vds vgs vdss ids gm gds
-show n.xdut.xmr1.nsg13_lv_nmos : vds vgs vdss ids gm gds
-show n.xdut.xmr2.nsg13_lv_nmos : vds vgs vdss ids gm gds
-show n.xdut.xm7.nsg13_lv_nmos : vds vgs vdss ids gm gds
-show n.xdut.xm8.nsg13_lv_nmos : vds vgs vdss ids gm gds
-show n.xdut.xm9.nsg13_lv_pmos : vds vgs vdss ids gm gds
-show n.xdut.xm10.nsg13_lv_pmos : vds vgs vdss ids gm gds
-print ocm ofs vfp vxp vtail vcasc m_tail m_in1 m_in2 m_c1 m_c2 m_l1 m_l2
+
+* headroom of the first stage; the kit wraps each PSP device in a subcircuit,
+* so its saturation voltage is read as @n.<instance>.nsg13_lv_nmos[vdss]
+let margin_tail_mv = 1000*(@n.xdut.xmt.nsg13_lv_nmos[vds] - @n.xdut.xmt.nsg13_lv_nmos[vdss])
+let margin_in1 = 1000*(@n.xdut.xm1.nsg13_lv_nmos[vds] - @n.xdut.xm1.nsg13_lv_nmos[vdss])
+let margin_in2 = 1000*(@n.xdut.xm2.nsg13_lv_nmos[vds] - @n.xdut.xm2.nsg13_lv_nmos[vdss])
+let margin_casc1 = 1000*(@n.xdut.xm3.nsg13_lv_nmos[vds] - @n.xdut.xm3.nsg13_lv_nmos[vdss])
+let margin_casc2 = 1000*(@n.xdut.xm4.nsg13_lv_nmos[vds] - @n.xdut.xm4.nsg13_lv_nmos[vdss])
+let margin_load1 = 1000*(@n.xdut.xm5.nsg13_lv_pmos[vds] - @n.xdut.xm5.nsg13_lv_pmos[vdss])
+let margin_load2 = 1000*(@n.xdut.xm6.nsg13_lv_pmos[vds] - @n.xdut.xm6.nsg13_lv_pmos[vdss])
+let margin_in_mv = min(margin_in1, margin_in2)
+let margin_casc_mv = min(margin_casc1, margin_casc2)
+let margin_load_mv = min(margin_load1, margin_load2)
+let supply_ua = -1e6*i(vdd)
+let out_cm_mv = 500*(v(outp) + v(outn))
+let out_offset_mv = 1000*(v(outp) - v(outn))
+let stage1_out_mv = 500*(v(xdut.fp) + v(xdut.fn))
+let stage2_vgs_mv = 1000*@n.xdut.xm7.nsg13_lv_nmos[vgs]
+echo "supply_ua = $&supply_ua"
+echo "out_cm_mv = $&out_cm_mv"
+echo "out_offset_mv = $&out_offset_mv"
+echo "stage1_out_mv = $&stage1_out_mv"
+echo "stage2_vgs_mv = $&stage2_vgs_mv"
+echo "margin_tail_mv = $&margin_tail_mv"
+echo "margin_in_mv = $&margin_in_mv"
+echo "margin_casc_mv = $&margin_casc_mv"
+echo "margin_load_mv = $&margin_load_mv"
+
+* differential gain at 1 Hz, far below the first pole and far above the servo
 ac dec 10 0.1 100meg
 let gain = db((v(outp) - v(outn))/(v(inp) - v(inn)))
 meas ac gain_db find gain at=1
