@@ -145,8 +145,33 @@ ipinj 0 mpin dc 0 ac 1
 xnpi opip opin ipip ipin vcmpi vss net2
 chpi xpi.cmg vss 1
 
+* open loop with the p2 load, inputs driven through large capacitors
+vrol vrol 0 {vcm}
+rrol vrol vcmol 50
+crol vcmol 0 1n
+vddol vddol 0 {vdd}
+iol vddol bol 1u
+xol vddol vss iolp ioln aolp aoln vcmol bol ota1
+xnol aolp aoln sol1 sol2 vcmol vss net2
+vdol dolp vcmol dc 0 ac 0.5
+vdoln doln vcmol dc 0 ac -0.5
+cdolp dolp iolp 1
+cdoln doln ioln 1
+rsol1 sol1 iolp 1
+rsol2 sol2 ioln 1
+
 .control
 op
+let supply_ua = -1e6*i(vddol)
+let margin_tail_mv = 1000*(@n.xol.xmt.nsg13_lv_nmos[vds] - @n.xol.xmt.nsg13_lv_nmos[vdss])
+let margin_in_mv = 1000*min(@n.xol.xm1.nsg13_lv_nmos[vds] - @n.xol.xm1.nsg13_lv_nmos[vdss], @n.xol.xm2.nsg13_lv_nmos[vds] - @n.xol.xm2.nsg13_lv_nmos[vdss])
+let margin_casc_mv = 1000*min(@n.xol.xm3.nsg13_lv_nmos[vds] - @n.xol.xm3.nsg13_lv_nmos[vdss], @n.xol.xm4.nsg13_lv_nmos[vds] - @n.xol.xm4.nsg13_lv_nmos[vdss])
+let margin_load_mv = 1000*min(@n.xol.xm5.nsg13_lv_pmos[vds] - @n.xol.xm5.nsg13_lv_pmos[vdss], @n.xol.xm6.nsg13_lv_pmos[vds] - @n.xol.xm6.nsg13_lv_pmos[vdss])
+echo "supply_ua = $&supply_ua"
+echo "margin_tail_mv = $&margin_tail_mv"
+echo "margin_in_mv = $&margin_in_mv"
+echo "margin_casc_mv = $&margin_casc_mv"
+echo "margin_load_mv = $&margin_load_mv"
 ac dec 40 10 1g
 
 let tv2 = -(v(a2vp) - v(a2vn))/(v(o2vp) - v(o2vn))
@@ -162,7 +187,7 @@ let tvp = -(v(apvp) + v(apvn))/(v(opvp) + v(opvn))
 let qp = (i(vpiap) + i(vpian))/(i(vpibp) + i(vpibn))
 let tp = (tvp*qp - 1)/(tvp + qp + 2)
 let tc = ts + tp
-let aol = (v(a2vp) - v(a2vn))/(v(i2vp) - v(i2vn))
+let aol = (v(aolp) - v(aoln))/(v(iolp) - v(ioln))
 
 let t2db = db(t2)
 let t1db = db(t1)
@@ -173,7 +198,6 @@ let t1ph = 180/pi*cph(t1)
 let tcph = 180/pi*cph(tc)
 
 meas ac dc_gain_db find aoldb at=10
-meas ac gbw find frequency when aoldb=0 fall=1
 meas ac fc_p2 when t2db=0 fall=1
 meas ac ph_p2 find t2ph when t2db=0 fall=1
 meas ac fc_p1 when t1db=0 fall=1
@@ -183,7 +207,9 @@ meas ac ph_cm find tcph when tcdb=0 fall=1
 meas ac t2_lf find t2db at=1k
 meas ac tc_lf find tcdb at=1k
 
-let gbw_mhz = gbw/1e6
+* gbw from the p2 crossover and the capacitive feedback factor of that phase
+let beta_p2 = 2.14/(2.14 + 0.97 + 0.005 + 0.2)
+let gbw_mhz = fc_p2/beta_p2/1e6
 let fc_p2_mhz = fc_p2/1e6
 let fc_p1_mhz = fc_p1/1e6
 let fc_cm_mhz = fc_cm/1e6

@@ -1,0 +1,223 @@
+ota2 loop gain in both phases
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+* one reference per copy, so that the injections do not meet on a shared vcm
+vr2v vr2v 0 {vcm}
+rr2v vr2v vcm2v 50
+cr2v vcm2v 0 1n
+vr2i vr2i 0 {vcm}
+rr2i vr2i vcm2i 50
+cr2i vcm2i 0 1n
+vr1v vr1v 0 {vcm}
+rr1v vr1v vcm1v 50
+cr1v vcm1v 0 1n
+vr1i vr1i 0 {vcm}
+rr1i vr1i vcm1i 50
+cr1i vcm1i 0 1n
+vrcv vrcv 0 {vcm}
+rrcv vrcv vcmcv 50
+crcv vcmcv 0 1n
+vrci vrci 0 {vcm}
+rrci vrci vcmci 50
+crci vcmci 0 1n
+vrpv vrpv 0 {vcm}
+rrpv vrpv vcmpv 50
+crpv vcmpv 0 1n
+vrpi vrpi 0 {vcm}
+rrpi vrpi vcmpi 50
+crpi vcmpi 0 1n
+
+* integrating phase p2: feedback Cr2, input Cs2 + parasitic, light output
+.subckt net2 op on ip in vcm vss
+rfp op fp 1.5k
+rfn on fn 1.5k
+crp fp in 0.49p
+crn fn ip 0.49p
+rsp ip sp 1.5k
+rsn in sn 1.5k
+csp sp vcm 0.29p
+csn sn vcm 0.29p
+cpp ip vss 0.1p
+cpn in vss 0.1p
+clp op vss 0.05p
+cln on vss 0.05p
+esp dp vcm on op 0.5
+esn dn vcm op on 0.5
+lsp dp ip 1g
+lsn dn in 1g
+.ends
+
+* reconnection phase p1: feedback Cr2, the summer's C2 and Cg on the output
+.subckt net1 op on ip in vcm vss
+rfp op fp 1.5k
+rfn on fn 1.5k
+crp fp in 0.49p
+crn fn ip 0.49p
+cpp ip vss 0.05p
+cpn in vss 0.05p
+rup op up 1.5k
+run on un 1.5k
+cup up vcm 0.095p
+cun un vcm 0.095p
+cgp op vss 5f
+cgn on vss 5f
+clp op vss 0.05p
+cln on vss 0.05p
+esp dp vcm on op 0.5
+esn dn vcm op on 0.5
+lsp dp ip 1g
+lsn dn in 1g
+.ends
+
+* p2, differential voltage injection
+i2v vdd b2v 1u
+x2v vdd vss i2vp i2vn a2vp a2vn vcm2v b2v ota2
+v2vp o2vp a2vp dc 0 ac 1
+v2vn o2vn a2vn dc 0 ac -1
+xn2v o2vp o2vn i2vp i2vn vcm2v vss net2
+
+* p2, differential current injection
+i2i vdd b2i 1u
+x2i vdd vss i2ip i2in a2ip a2in vcm2i b2i ota2
+v2iap m2ip a2ip 0
+v2ian m2in a2in 0
+v2ibp m2ip o2ip 0
+v2ibn m2in o2in 0
+i2ipj 0 m2ip dc 0 ac 1
+i2inj 0 m2in dc 0 ac -1
+xn2i o2ip o2in i2ip i2in vcm2i vss net2
+
+* p1, differential voltage injection
+i1v vdd b1v 1u
+x1v vdd vss i1vp i1vn a1vp a1vn vcm1v b1v ota2
+v1vp o1vp a1vp dc 0 ac 1
+v1vn o1vn a1vn dc 0 ac -1
+xn1v o1vp o1vn i1vp i1vn vcm1v vss net1
+
+* p1, differential current injection
+i1i vdd b1i 1u
+x1i vdd vss i1ip i1in a1ip a1in vcm1i b1i ota2
+v1iap m1ip a1ip 0
+v1ian m1in a1in 0
+v1ibp m1ip o1ip 0
+v1ibn m1in o1in 0
+i1ipj 0 m1ip dc 0 ac 1
+i1inj 0 m1in dc 0 ac -1
+xn1i o1ip o1in i1ip i1in vcm1i vss net1
+
+* common-mode loop in p2, as the sum of its two paths: the sense path broken
+* at the sense pair gate with the inputs held (the probe sits across the cell's
+* xrcm resistor), and the path through the feedback capacitors and the inputs
+* broken at the outputs with the sense gate held
+icv vdd bcv 1u
+xcv vdd vss icvp icvn ocvp ocvn vcmcv bcv ota2
+vcv xcv.cmg xcv.ocm dc 0 ac 1
+xncv ocvp ocvn icvp icvn vcmcv vss net2
+chcvp icvp vcmcv 1
+chcvn icvn vcmcv 1
+ici vdd bci 1u
+xci vdd vss icip icin ocip ocin vcmci bci ota2
+vci xci.cmg xci.ocm 0
+icij 0 xci.cmg dc 0 ac 1
+xnci ocip ocin icip icin vcmci vss net2
+chcip icip vcmci 1
+chcin icin vcmci 1
+
+ipv vdd bpv 1u
+xpv vdd vss ipvp ipvn apvp apvn vcmpv bpv ota2
+vpvp opvp apvp dc 0 ac 1
+vpvn opvn apvn dc 0 ac 1
+xnpv opvp opvn ipvp ipvn vcmpv vss net2
+chpv xpv.cmg vss 1
+ipi vdd bpi 1u
+xpi vdd vss ipip ipin apip apin vcmpi bpi ota2
+vpiap mpip apip 0
+vpian mpin apin 0
+vpibp mpip opip 0
+vpibn mpin opin 0
+ipipj 0 mpip dc 0 ac 1
+ipinj 0 mpin dc 0 ac 1
+xnpi opip opin ipip ipin vcmpi vss net2
+chpi xpi.cmg vss 1
+
+* open loop with the p2 load, inputs driven through large capacitors
+vrol vrol 0 {vcm}
+rrol vrol vcmol 50
+crol vcmol 0 1n
+vddol vddol 0 {vdd}
+iol vddol bol 1u
+xol vddol vss iolp ioln aolp aoln vcmol bol ota2
+xnol aolp aoln sol1 sol2 vcmol vss net2
+vdol dolp vcmol dc 0 ac 0.5
+vdoln doln vcmol dc 0 ac -0.5
+cdolp dolp iolp 1
+cdoln doln ioln 1
+rsol1 sol1 iolp 1
+rsol2 sol2 ioln 1
+
+.control
+op
+let supply_ua = -1e6*i(vddol)
+let margin_tail_mv = 1000*(@n.xol.xmt.nsg13_lv_nmos[vds] - @n.xol.xmt.nsg13_lv_nmos[vdss])
+let margin_in_mv = 1000*min(@n.xol.xm1.nsg13_lv_nmos[vds] - @n.xol.xm1.nsg13_lv_nmos[vdss], @n.xol.xm2.nsg13_lv_nmos[vds] - @n.xol.xm2.nsg13_lv_nmos[vdss])
+let margin_casc_mv = 1000*min(@n.xol.xm3.nsg13_lv_nmos[vds] - @n.xol.xm3.nsg13_lv_nmos[vdss], @n.xol.xm4.nsg13_lv_nmos[vds] - @n.xol.xm4.nsg13_lv_nmos[vdss])
+let margin_load_mv = 1000*min(@n.xol.xm5.nsg13_lv_pmos[vds] - @n.xol.xm5.nsg13_lv_pmos[vdss], @n.xol.xm6.nsg13_lv_pmos[vds] - @n.xol.xm6.nsg13_lv_pmos[vdss])
+echo "supply_ua = $&supply_ua"
+echo "margin_tail_mv = $&margin_tail_mv"
+echo "margin_in_mv = $&margin_in_mv"
+echo "margin_casc_mv = $&margin_casc_mv"
+echo "margin_load_mv = $&margin_load_mv"
+ac dec 40 10 1g
+
+let tv2 = -(v(a2vp) - v(a2vn))/(v(o2vp) - v(o2vn))
+let q2 = (i(v2iap) - i(v2ian))/(i(v2ibp) - i(v2ibn))
+let t2 = (tv2*q2 - 1)/(tv2 + q2 + 2)
+let tv1 = -(v(a1vp) - v(a1vn))/(v(o1vp) - v(o1vn))
+let q1 = (i(v1iap) - i(v1ian))/(i(v1ibp) - i(v1ibn))
+let t1 = (tv1*q1 - 1)/(tv1 + q1 + 2)
+let tvc = -v(xcv.ocm)/v(xcv.cmg)
+let qc = i(vci)/(1 - i(vci))
+let ts = (tvc*qc - 1)/(tvc + qc + 2)
+let tvp = -(v(apvp) + v(apvn))/(v(opvp) + v(opvn))
+let qp = (i(vpiap) + i(vpian))/(i(vpibp) + i(vpibn))
+let tp = (tvp*qp - 1)/(tvp + qp + 2)
+let tc = ts + tp
+let aol = (v(aolp) - v(aoln))/(v(iolp) - v(ioln))
+
+let t2db = db(t2)
+let t1db = db(t1)
+let tcdb = db(tc)
+let aoldb = db(aol)
+let t2ph = 180/pi*cph(t2)
+let t1ph = 180/pi*cph(t1)
+let tcph = 180/pi*cph(tc)
+
+meas ac dc_gain_db find aoldb at=10
+meas ac fc_p2 when t2db=0 fall=1
+meas ac ph_p2 find t2ph when t2db=0 fall=1
+meas ac fc_p1 when t1db=0 fall=1
+meas ac ph_p1 find t1ph when t1db=0 fall=1
+meas ac fc_cm when tcdb=0 fall=1
+meas ac ph_cm find tcph when tcdb=0 fall=1
+meas ac t2_lf find t2db at=1k
+meas ac tc_lf find tcdb at=1k
+
+* gbw from the p2 crossover and the capacitive feedback factor of that phase
+let beta_p2 = 0.49/(0.49 + 0.29 + 0.1)
+let gbw_mhz = fc_p2/beta_p2/1e6
+let fc_p2_mhz = fc_p2/1e6
+let fc_p1_mhz = fc_p1/1e6
+let fc_cm_mhz = fc_cm/1e6
+let dm_pm_p2_deg = 180 + ph_p2
+let dm_pm_p1_deg = 180 + ph_p1
+let cm_pm_deg = 180 + ph_cm
+echo "gbw_mhz = $&gbw_mhz"
+echo "fc_p2_mhz = $&fc_p2_mhz"
+echo "fc_p1_mhz = $&fc_p1_mhz"
+echo "fc_cm_mhz = $&fc_cm_mhz"
+echo "dm_pm_p2_deg = $&dm_pm_p2_deg"
+echo "dm_pm_p1_deg = $&dm_pm_p1_deg"
+echo "cm_pm_deg = $&cm_pm_deg"
+.endc
+.end
