@@ -149,9 +149,8 @@ chpi xpi.cmg vss 1
 vrol vrol 0 {vcm}
 rrol vrol vcmol 50
 crol vcmol 0 1n
-vddol vddol 0 {vdd}
-iol vddol bol 1u
-xol vddol vss iolp ioln aolp aoln vcmol bol ota1
+iol vdd bol 1u
+xol vdd vss iolp ioln aolp aoln vcmol bol ota1
 xnol aolp aoln sol1 sol2 vcmol vss net2
 vdol dolp vcmol dc 0 ac 0.5
 vdoln doln vcmol dc 0 ac -0.5
@@ -160,18 +159,10 @@ cdoln doln ioln 1
 rsol1 sol1 iolp 1
 rsol2 sol2 ioln 1
 
+
+
 .control
 op
-let supply_ua = -1e6*i(vddol)
-let margin_tail_mv = 1000*(@n.xol.xmt.nsg13_lv_nmos[vds] - @n.xol.xmt.nsg13_lv_nmos[vdss])
-let margin_in_mv = 1000*min(@n.xol.xm1.nsg13_lv_nmos[vds] - @n.xol.xm1.nsg13_lv_nmos[vdss], @n.xol.xm2.nsg13_lv_nmos[vds] - @n.xol.xm2.nsg13_lv_nmos[vdss])
-let margin_casc_mv = 1000*min(@n.xol.xm3.nsg13_lv_nmos[vds] - @n.xol.xm3.nsg13_lv_nmos[vdss], @n.xol.xm4.nsg13_lv_nmos[vds] - @n.xol.xm4.nsg13_lv_nmos[vdss])
-let margin_load_mv = 1000*min(@n.xol.xm5.nsg13_lv_pmos[vds] - @n.xol.xm5.nsg13_lv_pmos[vdss], @n.xol.xm6.nsg13_lv_pmos[vds] - @n.xol.xm6.nsg13_lv_pmos[vdss])
-echo "supply_ua = $&supply_ua"
-echo "margin_tail_mv = $&margin_tail_mv"
-echo "margin_in_mv = $&margin_in_mv"
-echo "margin_casc_mv = $&margin_casc_mv"
-echo "margin_load_mv = $&margin_load_mv"
 ac dec 40 10 1g
 
 let tv2 = -(v(a2vp) - v(a2vn))/(v(o2vp) - v(o2vn))

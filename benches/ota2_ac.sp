@@ -156,6 +156,7 @@ cdoln doln ioln 1
 rsol1 sol1 iolp 1
 rsol2 sol2 ioln 1
 
+
 .control
 op
 let supply_ua = -1e6*i(vddol)
