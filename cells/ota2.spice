@@ -9,7 +9,7 @@ xmbp pb pb vdd vdd sg13_lv_pmos w=12u l=12u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u
 * cascode gate from a replica of the input device
 xmrp vcasc pb vdd vdd sg13_lv_pmos w=12u l=12u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xmrc vcasc vcasc rep vss sg13_lv_nmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; same density as xm3
-xmrr rep rep tail vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sets the input drain about 0.3 V above the tail
+xmrr rep rep tail vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sets the input drain above the tail by its vgs
 
 * first stage
 xmt tail ibias vss vss sg13_lv_nmos w=4u l=8u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 3 uA, shared with the replica leg
@@ -35,7 +35,7 @@ xcb ocm outn cap_cmim w=5.6u l=5.6u
 xrcm ocm cmg vss rppd w=0.5u l=2u b=0 ; break point of the common-mode loop for its bench
 
 * second stage
-xm7 outp fp vss vss sg13_lv_nmos w=0.15u l=1.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; short and dense, vgs above 0.63 V at ff_hot for cascode headroom
+xm7 outp fp vss vss sg13_lv_nmos w=0.15u l=1.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; dense, so vgs stays high at ff_hot for cascode headroom
 xm8 outn fn vss vss sg13_lv_nmos w=0.15u l=1.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xm9 outp pb vdd vdd sg13_lv_pmos w=6u l=6u ng=1 m=8 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 4 uA
 xm10 outn pb vdd vdd sg13_lv_pmos w=6u l=6u ng=1 m=8 as=2.04p ad=2.04p ps=12.68u pd=12.68u
