@@ -5,10 +5,14 @@ modulator from power-up with a -6 dBFS carrier at fs/4
 .include blocks/resonator1.spice
 .include blocks/resonator2.spice
 .include blocks/summer.spice
+.include blocks/clock_tree.spice
+.include blocks/bias_split.spice
 .include blocks/modulator.spice
 
 .param amplitude=0.15
 .param fin=100k
+.param tstop=401u
+.param tmeasure=80u
 
 * supply, references and bias ramp up in 1 us while the clock runs
 vvdd vdd 0 pwl(0 0 1u {vdd})
@@ -37,16 +41,22 @@ cbit bit 0 10f
 
 .save v(bit) v(vdd) i(vvdd) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 
+.csparam tstop={tstop}
+.csparam tmeasure={tmeasure}
+.csparam supply={vdd}
+
+* the run stops off a clock edge, because a breakpoint on tstop stalled ngspice
 .control
-tran 2.5u 400u
-meas tran supply_ua avg i(vvdd) from=80u to=400u
-let power_uw = -supply_ua * {vdd} * 1e6
+tran 2.5u $&tstop
+meas tran supply_ua avg i(vvdd) from=$&tmeasure to=400u
+let power_uw = -supply_ua * supply * 1e6
 print power_uw
-meas tran y1_peak_v max v(xdut.y1p) from=80u to=400u
+meas tran y1_peak_v max v(xdut.y1p) from=$&tmeasure to=400u
 rusage time
-print length(time)
+let time_points = length(time)
+print time_points
 linearize v(bit) v(vdd)
-let decision = sgn(v(bit) - 0.5 * v(vdd))
+let decision = 2 * (v(bit) gt 0.5 * v(vdd)) - 1
 wrdata bits.txt decision
 .endc
 .end

@@ -10,8 +10,8 @@ xcs_p tp bp cap_cmim w=8u l=8u m=10
 xcs_n tn bn cap_cmim w=8u l=8u m=10
 
 * coupling from y2, crossed so that it subtracts
-xcg_p tp gp cap_cmim w=1.72u l=1.72u
-xcg_n tn gn cap_cmim w=1.72u l=1.72u
+xcg_p tp gp cap_cmim w=1.655u l=1.865u
+xcg_n tn gn cap_cmim w=1.655u l=1.865u
 xmg1p gp g_p1 y2n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmg1n gn g_p1 y2p vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmg2p gp g_p2 vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -35,11 +35,11 @@ xmdnp bp ab vrefn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 xmdpn bn nb vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmdnn bn aa vrefn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* feedback pairs a and b, 22 units per capacitor
-xcra_p ap1 ab1 cap_cmim w=8u l=8u m=22
-xcra_n ap2 ab2 cap_cmim w=8u l=8u m=22
-xcrb_p bp1 bb1 cap_cmim w=8u l=8u m=22
-xcrb_n bp2 bb2 cap_cmim w=8u l=8u m=22
+* feedback pairs a and b, 23 units per capacitor
+xcra_p ap1 ab1 cap_cmim w=8u l=8u m=23
+xcra_n ap2 ab2 cap_cmim w=8u l=8u m=23
+xcrb_p bp1 bb1 cap_cmim w=8u l=8u m=23
+xcrb_n bp2 bb2 cap_cmim w=8u l=8u m=23
 xpa vss ap1 ab1 ap2 ab2 sp sn outp outn g_as g_ax pair_switches
 xpb vss bp1 bb1 bp2 bb2 sp sn outp outn g_bs g_bx pair_switches
 

@@ -1,12 +1,12 @@
 .subckt summer vdd vss up un y1p y1n y2p y2n vrefp vcm g_p1 g_p2 p2b outp outn
 
-* weights 1 : b1 : b2 with b1 = 1.849 and b2 = 0.951
-xcu_p outp bup cap_cmim w=8u l=8u
-xcu_n outn bun cap_cmim w=8u l=8u
-xc1_p outp b1p cap_cmim w=10.9u l=10.9u
-xc1_n outn b1n cap_cmim w=10.9u l=10.9u
-xc2_p outp b2p cap_cmim w=7.8u l=7.8u
-xc2_n outn b2n cap_cmim w=7.8u l=7.8u
+* weights 1 : b1 : b2 with b1 = 1.915 and b2 = 0.933
+xcu_p outp bup cap_cmim w=8.01u l=8.215u
+xcu_n outn bun cap_cmim w=8.01u l=8.215u
+xc1_p outp b1p cap_cmim w=11.145u l=11.345u
+xc1_n outn b1n cap_cmim w=11.145u l=11.345u
+xc2_p outp b2p cap_cmim w=7.805u l=7.86u
+xc2_n outn b2n cap_cmim w=7.805u l=7.86u
 
 * bottom plates on the signals during p1
 xmu1p bup g_p1 up vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
