@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""In-band input noise of the first resonator, an estimate from .noise with the p2 switches held."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from budget import CP1, capacitors_from_netlists, picofarads, value
+from noisefold import inband_power, refer_to_input, sampling_ktc
+
+ROOT = Path(__file__).resolve().parents[1]
+BLOCKS = ["gates", "pair_switches", "resonator1", "resonator2", "summer", "bias_split"]
+
+DECK = """resonator1 noise with the integrating-phase switches held
+.include "{header}"
+.include "{netlist}"
+{blocks}
+.param held=2
+vvdd vdd 0 {{vdd}}
+.include "{root}/benches/held_phase.spice"
+.control
+noise v(y1p,y1n) vrp_src dec 20 100 50meg
+setplot noise1
+let psd = onoise_spectrum * onoise_spectrum
+wrdata {folder}/onoise.txt psd
+.endc
+.end
+"""
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    blocks = "\n".join(f'.include "{ROOT}/blocks/{name}.spice"' for name in BLOCKS)
+    deck = folder / "noise.sp"
+    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                blocks=blocks, root=ROOT, folder=folder))
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+    (folder / "noise.log").write_text(done.stdout + done.stderr)
+    psd_file = folder / "onoise.txt"
+    if done.returncode != 0 or not psd_file.exists():
+        sys.exit(f"noise_bench: ngspice failed, see {folder / 'noise.log'}")
+
+    data = np.loadtxt(psd_file, ndmin=2)
+    if data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        sys.exit(f"noise_bench: {psd_file} is not two finite columns")
+
+    corner = os.environ.get("SIGNOFF_CAP", "typ")
+    caps = capacitors_from_netlists([ROOT / "blocks/resonator1.spice", ROOT / "blocks/resonator2.spice",
+                                     ROOT / "blocks/summer.spice"])
+    cs1, cr1, cg = (value(caps, name, corner) * 1e-12 for name in ("cs1", "cr1", "cg"))
+    cp1 = CP1 * 1e-12
+    beta = cr1 / (cr1 + cs1 + cg + cp1)
+
+    ota = inband_power(data[:, 0], refer_to_input(data[:, 1], beta, cp1, cs1))
+    ktc = sampling_ktc(min(picofarads(cap, corner) for cap in caps["cs1"].values()) * 1e-12,
+                       float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+    print("the figures below are an estimate: .noise of the held integrating phase, folded, plus kT/C")
+    print(f"ota_noise_uvrms = {np.sqrt(ota) * 1e6:.3f}")
+    print(f"ktc_noise_uvrms = {np.sqrt(ktc) * 1e6:.3f}")
+    print(f"input_noise_uvrms = {np.sqrt(ota + ktc) * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main()
