@@ -21,12 +21,6 @@ crcv vcmcv 0 1n
 vrci vrci 0 {vcm}
 rrci vrci vcmci 50
 crci vcmci 0 1n
-vrpv vrpv 0 {vcm}
-rrpv vrpv vcmpv 50
-crpv vcmpv 0 1n
-vrpi vrpi 0 {vcm}
-rrpi vrpi vcmpi 50
-crpi vcmpi 0 1n
 
 * integrating phase p2: feedback Cr2, input Cs2 + parasitic, light output
 .subckt net2 op on ip in vcm vss
@@ -106,40 +100,23 @@ i1ipj 0 m1ip dc 0 ac 1
 i1inj 0 m1in dc 0 ac -1
 xn1i o1ip o1in i1ip i1in vcm1i vss net1
 
-* common-mode loop in p2, as the sum of its two paths: the sense path broken
-* at the sense pair gate with the inputs held (the probe sits across the cell's
-* xrcm resistor), and the path through the feedback capacitors and the inputs
-* broken at the outputs with the sense gate held
+* common-mode loop in p2, broken at the cell's output resistors, which carry
+* every common-mode path back to the first stage (sense pair and feedback
+* capacitors), so this is the combined loop
 icv vdd bcv 1u
 xcv vdd vss icvp icvn ocvp ocvn vcmcv bcv ota2
-vcv xcv.cmg xcv.ocm dc 0 ac 1
+vcvp ocvp xcv.dp dc 0 ac 1
+vcvn ocvn xcv.dn dc 0 ac 1
 xncv ocvp ocvn icvp icvn vcmcv vss net2
-chcvp icvp vcmcv 1
-chcvn icvn vcmcv 1
 ici vdd bci 1u
 xci vdd vss icip icin ocip ocin vcmci bci ota2
-vci xci.cmg xci.ocm 0
-icij 0 xci.cmg dc 0 ac 1
+vciap mcip xci.dp 0
+vcian mcin xci.dn 0
+vcibp mcip ocip 0
+vcibn mcin ocin 0
+icipj 0 mcip dc 0 ac 1
+icinj 0 mcin dc 0 ac 1
 xnci ocip ocin icip icin vcmci vss net2
-chcip icip vcmci 1
-chcin icin vcmci 1
-
-ipv vdd bpv 1u
-xpv vdd vss ipvp ipvn apvp apvn vcmpv bpv ota2
-vpvp opvp apvp dc 0 ac 1
-vpvn opvn apvn dc 0 ac 1
-xnpv opvp opvn ipvp ipvn vcmpv vss net2
-chpv xpv.cmg vss 1
-ipi vdd bpi 1u
-xpi vdd vss ipip ipin apip apin vcmpi bpi ota2
-vpiap mpip apip 0
-vpian mpin apin 0
-vpibp mpip opip 0
-vpibn mpin opin 0
-ipipj 0 mpip dc 0 ac 1
-ipinj 0 mpin dc 0 ac 1
-xnpi opip opin ipip ipin vcmpi vss net2
-chpi xpi.cmg vss 1
 
 * open loop with the p2 load, inputs driven through large capacitors
 vrol vrol 0 {vcm}
@@ -177,13 +154,9 @@ let t2 = (tv2*q2 - 1)/(tv2 + q2 + 2)
 let tv1 = -(v(a1vp) - v(a1vn))/(v(o1vp) - v(o1vn))
 let q1 = (i(v1iap) - i(v1ian))/(i(v1ibp) - i(v1ibn))
 let t1 = (tv1*q1 - 1)/(tv1 + q1 + 2)
-let tvc = -v(xcv.ocm)/v(xcv.cmg)
-let qc = i(vci)/(1 - i(vci))
-let ts = (tvc*qc - 1)/(tvc + qc + 2)
-let tvp = -(v(apvp) + v(apvn))/(v(opvp) + v(opvn))
-let qp = (i(vpiap) + i(vpian))/(i(vpibp) + i(vpibn))
-let tp = (tvp*qp - 1)/(tvp + qp + 2)
-let tc = ts + tp
+let tvc = -(v(xcv.dp) + v(xcv.dn))/(v(ocvp) + v(ocvn))
+let qc = (i(vciap) + i(vcian))/(i(vcibp) + i(vcibn))
+let tc = (tvc*qc - 1)/(tvc + qc + 2)
 let aol = (v(aolp) - v(aoln))/(v(iolp) - v(ioln))
 
 let t2db = db(t2)

@@ -13,7 +13,7 @@ xmbp pb pb vdd vdd sg13_lv_pmos w=12u l=12u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u
 xmqt qt ibias vss vss sg13_lv_nmos w=4u l=8u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1.5 uA, 1 uA for the pair and 0.5 uA from the cascode stack
 xmq1 pl inp qt vss sg13_lv_nmos w=0.34u l=2u ng=1 as=0.116p ad=0.116p ps=1.36u pd=1.36u ; same current density as xm1
 xmq2 pl inn qt vss sg13_lv_nmos w=0.34u l=2u ng=1 as=0.116p ad=0.116p ps=1.36u pd=1.36u
-xmpl pl pl vdd vdd sg13_lv_pmos w=3u l=12u ng=1 m=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmpl pl pl vdd vdd sg13_lv_pmos w=3u l=12u ng=1 m=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; narrow, so the load gate follows the replica quickly
 xmrp vcasc pb vdd vdd sg13_lv_pmos w=12u l=12u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xmrc vcasc vcasc rep vss sg13_lv_nmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; same density as xm3
 xmrr rep rep qt vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sets the input drain about 0.3 V above the tail
@@ -37,7 +37,7 @@ xmr1 xp vcm cs vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 xmr2 xn vcm cs vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xra outp ocm vss rppd w=0.5u l=384u b=9 ; 2 Mohm, loads the output less than the second stage
 xrb outn ocm vss rppd w=0.5u l=384u b=9
-xca ocm outp cap_cmim w=16u l=16u ; keeps the sense flat against the sense gate capacitance
+xca ocm outp cap_cmim w=16u l=16u ; keeps the sense flat against the sense gate and resistor capacitance
 xcb ocm outn cap_cmim w=16u l=16u
 xrcm ocm cmg vss rppd w=0.5u l=2u b=0
 
