@@ -10,10 +10,10 @@ xmbp pb pb vdd vdd sg13_lv_pmos w=12u l=12u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u
 * the first-stage loads mirror its current and the cascode gate sits on its
 * tail, so neither the load current nor the input drains follow the input
 * common mode through the main tail
-xmqt qt ibias vss vss sg13_lv_nmos w=4u l=8u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 uA, half for the pair and half from the cascode stack
-xmq1 pl inp qt vss sg13_lv_nmos w=0.16u l=2u ng=1 as=0.054p ad=0.054p ps=1u pd=1u ; same current density as xm1
-xmq2 pl inn qt vss sg13_lv_nmos w=0.16u l=2u ng=1 as=0.054p ad=0.054p ps=1u pd=1u
-xmpl pl pl vdd vdd sg13_lv_pmos w=3u l=12u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; narrow, so the load gate follows the replica quickly
+xmqt qt ibias vss vss sg13_lv_nmos w=4u l=8u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1.5 uA, 1 uA for the pair and 0.5 uA from the cascode stack
+xmq1 pl inp qt vss sg13_lv_nmos w=0.32u l=2u ng=1 as=0.109p ad=0.109p ps=1.32u pd=1.32u ; same current density as xm1
+xmq2 pl inn qt vss sg13_lv_nmos w=0.32u l=2u ng=1 as=0.109p ad=0.109p ps=1.32u pd=1.32u
+xmpl pl pl vdd vdd sg13_lv_pmos w=3u l=12u ng=1 m=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; narrow, so the load gate follows the replica quickly
 xmrp vcasc pb vdd vdd sg13_lv_pmos w=12u l=12u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xmrc vcasc vcasc rep vss sg13_lv_nmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; same density as xm3
 xmrr rep rep qt vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sets the input drain above the tail by its vgs
