@@ -13,7 +13,7 @@ xmbp pb pb vdd vdd sg13_lv_pmos w=12u l=12u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u
 xmqt qt ibias vss vss sg13_lv_nmos w=4u l=8u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1.5 uA, 1 uA for the pair and 0.5 uA from the cascode stack
 xmq1 pl inp qt vss sg13_lv_nmos w=0.32u l=2u ng=1 as=0.109p ad=0.109p ps=1.32u pd=1.32u ; same current density as xm1
 xmq2 pl inn qt vss sg13_lv_nmos w=0.32u l=2u ng=1 as=0.109p ad=0.109p ps=1.32u pd=1.32u
-xmpl pl pl vdd vdd sg13_lv_pmos w=3u l=12u ng=1 m=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; narrow, so the load gate follows the replica quickly
+xmpl pl pl vdd vdd sg13_lv_pmos w=12u l=12u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xmrp vcasc pb vdd vdd sg13_lv_pmos w=12u l=12u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xmrc vcasc vcasc rep vss sg13_lv_nmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; same density as xm3
 xmrr rep rep qt vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sets the input drain above the tail by its vgs
@@ -24,8 +24,8 @@ xm1 xp inp tail vss sg13_lv_nmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u p
 xm2 xn inn tail vss sg13_lv_nmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xm3 fp vcasc xp vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; wide for low vdss at ff_hot
 xm4 fn vcasc xn vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm5 fp pl vdd vdd sg13_lv_pmos w=3u l=12u ng=1 m=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 1.5 uA, the input current plus half the cmfb reference share
-xm6 fn pl vdd vdd sg13_lv_pmos w=3u l=12u ng=1 m=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm5 fp pl vdd vdd sg13_lv_pmos w=12u l=12u ng=1 m=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 1.5 uA, the input current plus half the cmfb reference share
+xm6 fn pl vdd vdd sg13_lv_pmos w=12u l=12u ng=1 m=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * common-mode sense pair sharing the first stage
 * the vcm halves feed the input drains, so the first stage amplifies the
