@@ -10,13 +10,12 @@ resonator1 left ringing after one charge packet
 vvdd vdd 0 pwl(0 0 1u {vdd})
 .include benches/resonator_env.spice
 
-* the resonators with their real loads, the loop opened at the comparator
+* the resonators with their real loads, the loop opened after the comparator
 xres1 vdd 0 inp inn y2p y2n vrefp vrefn vcm ib1 p1 p2 bit bitb
 + g_p1 g_p1e g_p2 g_p2e g_as g_bs g_ax g_bx y1p y1n resonator1
 xres2 vdd 0 y1p y1n vcm ib2 g_p1 g_p1e g_p2 g_p2e g_as g_bs g_ax g_bx y2p y2n resonator2
 xsum vdd 0 inp inn y1p y1n y2p y2n vrefp vcm g_p1 g_p2 p2b qp qn summer
-ccomp_p qp 0 15f
-ccomp_n qn 0 15f
+xcomp vdd 0 qp qn strobe bit_load bitb_load comparator
 
 * bit and bitb both low keep the dac open, so a period adds no charge. One
 * period with bitb high adds k1 (u + 0.6 V) with k1 = 10/23.

@@ -10,13 +10,12 @@ resonator1 settling of a 300 mV step and of a 0.8 V reconnection step
 vvdd vdd 0 pwl(0 0 1u {vdd})
 .include benches/resonator_env.spice
 
-* the resonators with their real loads, the loop opened at the comparator
+* the resonators with their real loads, the loop opened after the comparator
 xres1 vdd 0 inp inn y2p y2n vrefp vrefn vcm ib1 p1 p2 bit bitb
 + g_p1 g_p1e g_p2 g_p2e g_as g_bs g_ax g_bx y1p y1n resonator1
 xres2 vdd 0 y1p y1n vcm ib2 g_p1 g_p1e g_p2 g_p2e g_as g_bs g_ax g_bx y2p y2n resonator2
 xsum vdd 0 inp inn y1p y1n y2p y2n vrefp vcm g_p1 g_p2 p2b qp qn summer
-ccomp_p qp 0 15f
-ccomp_n qn 0 15f
+xcomp vdd 0 qp qn strobe bit_load bitb_load comparator
 
 * bit and bitb both low keep the dac open, so a period adds no charge. One
 * period with bitb high adds k1 (u + 0.6 V) with k1 = 10/23.
@@ -31,7 +30,7 @@ rbit bit_src bit 1k
 vbitb bitb_src 0 pwl(0 0 20.1u 0 20.101u {vdd} {20.1u + packets * 2.5u - 0.05u} {vdd} {20.1u + packets * 2.5u - 0.049u} 0)
 rbitb bitb_src bitb 1k
 
-.save v(y1p) v(y1n) v(xclocks.p2e) v(xclocks.p1)
+.save v(y1p) v(y1n) v(xclocks.p2e) v(p1)
 .csparam packets={packets}
 
 .control
@@ -53,7 +52,7 @@ alterparam packets=2
 reset
 tran 2.5u 28.1u
 let y1 = v(y1p) - v(y1n)
-meas tran t_reconnect when v(xclocks.p1)=0.5 rise=1 td=24.9u
+meas tran t_reconnect when v(p1)=0.5 rise=1 td=24.9u
 meas tran y1_final find y1 at=26.2u
 meas tran y1_before find y1 at=24.95u
 let error = abs(y1 - y1_final)

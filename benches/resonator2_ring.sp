@@ -15,8 +15,7 @@ xres1 vdd 0 inp inn y2p y2n vrefp vrefn vcm ib1 p1 p2 0 0
 + g_p1 g_p1e g_p2 g_p2e g_as g_bs g_ax g_bx y1p y1n resonator1
 xres2 vdd 0 x1p x1n vcm ib2 g_p1 g_p1e g_p2 g_p2e g_as g_bs g_ax g_bx y2p y2n resonator2
 xsum vdd 0 inp inn y1p y1n y2p y2n vrefp vcm g_p1 g_p2 p2b qp qn summer
-ccomp_p qp 0 15f
-ccomp_n qn 0 15f
+xcomp vdd 0 qp qn strobe bit_load bitb_load comparator
 
 vinp inp_src 0 pwl(0 0 1u {vcm})
 vinn inn_src 0 pwl(0 0 1u {vcm})

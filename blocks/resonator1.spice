@@ -17,11 +17,12 @@ xmg1n gn g_p1 y2p vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 xmg2p gp g_p2 vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmg2n gn g_p2 vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* top plates: vcm on p1e, summing node on p2e
+* Top plates go to vcm on p1e and to the opposite summing node on p2e. The
+* crossing makes a packet add to the stored value with its own sign.
 xmt1p tp g_p1e vcm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmt1n tn g_p1e vcm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt2p tp g_p2e sp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt2n tn g_p2e sn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt2p tp g_p2e sn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt2n tn g_p2e sp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * dac gating, p2 and the bit
 xna1 na p2 bit vdd vss nand2

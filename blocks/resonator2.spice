@@ -8,11 +8,12 @@ xmb1n bn g_p1 inn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 xmb2p bp g_p2 vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmb2n bn g_p2 vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* top plates: vcm on p1e, summing node on p2e
+* Top plates go to vcm on p1e and to the opposite summing node on p2e. The
+* crossing makes a packet add to the stored value with its own sign.
 xmt1p tp g_p1e vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmt1n tn g_p1e vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmt2p tp g_p2e sp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmt2n tn g_p2e sn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmt2p tp g_p2e sn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmt2n tn g_p2e sp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * feedback pairs a and b, 5 units per capacitor
 xcra_p ap1 ab1 cap_cmim w=8u l=8u m=5
