@@ -1,6 +1,7 @@
 bootstrapped input switch: on-resistance, tracking and oxide voltage
 
 vsup vdd 0 {vdd}
+vsupsw vdd_sw 0 {vdd}
 vrn vrefn_src 0 {vrefn}
 rrn vrefn_src vrefn 50
 crn vrefn 0 1n
@@ -18,7 +19,7 @@ vinn sn 0 sin({vcm} -0.15 100k 0 0 30)
 rinp sp inp 1k
 rinn sn inn 1k
 
-xsp vdd 0 p1 inp outp bootstrap_switch
+xsp vdd_sw 0 p1 inp outp bootstrap_switch
 xsn vdd 0 p1 inn outn bootstrap_switch
 cs1p outp topp 1p
 cs1n outn topn 1p
@@ -141,22 +142,22 @@ let track_error_pct = 100*vecmax(err)/0.3
 let gs = v(xsp.gate) - v(inp)
 let max_gate_source_v = vecmax(gs)
 let gs = v(xsn.gate) - v(inn)
-if vecmax(gs) > max_gate_source_v
+if vecmax(gs) gt max_gate_source_v
   let max_gate_source_v = vecmax(gs)
 end
 let ox = v(xsp.top) - v(xsp.ctl)
 let max_pass_gate_v = vecmax(ox)
 let max_oxide_v = max_pass_gate_v
 let ox = v(xsp.gate) - v(xsp.bot)
-if vecmax(ox) > max_oxide_v
+if vecmax(ox) gt max_oxide_v
   let max_oxide_v = vecmax(ox)
 end
 let ox = v(xsp.gate) - v(outp)
-if vecmax(ox) > max_oxide_v
+if vecmax(ox) gt max_oxide_v
   let max_oxide_v = vecmax(ox)
 end
 let ox = v(xsp.gate) - v(xsp.ctl)
-if vecmax(ox) > max_oxide_v
+if vecmax(ox) gt max_oxide_v
   let max_oxide_v = vecmax(ox)
 end
 meas tran vsupply avg v(vdd) from=0 to=1u
@@ -165,6 +166,8 @@ let gate_over_vdd_v = max_gate_source_v - vsupply
 let ron_low_ohm = r1
 let ron_mid_ohm = r4
 let ron_high_ohm = r7
+meas tran isw avg i(vsupsw) from=15u to=17.5u
+let supply_ua = -1e6*isw
 print ron_low_ohm
 print ron_mid_ohm
 print ron_high_ohm
@@ -177,5 +180,6 @@ print max_gate_source_v
 print max_pass_gate_v
 print max_oxide_v
 print gate_over_vdd_v
+print supply_ua
 .endc
 .end

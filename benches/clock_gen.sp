@@ -1,5 +1,8 @@
 clock generator phases, strobe and pair selects
 
+* the long inverter chains defeat the operating point at ss_cold without a shunt on every node
+.option rshunt=1e9
+
 vsup vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 1.245u 2.5u)
 rclk clk_src clk 50

@@ -26,7 +26,7 @@ let delay = vector(8)
 meas tran ts0 when v(strobe)=half rise=1 from=1.200u to=1.300u
 meas tran vb0 find v(bit) at=1.270u
 meas tran vbb0 find v(bitb) at=1.270u
-if vb0 < half or vbb0 > half
+if vb0 lt half or vbb0 gt half
   let errors = errors + 1
 end
 meas tran ts1 when v(strobe)=half rise=1 from=3.700u to=3.800u
@@ -34,7 +34,7 @@ meas tran tb1 when v(bit)=half cross=1 from=3.700u to=3.900u
 let delay[1] = tb1 - ts1
 meas tran vb1 find v(bit) at=3.770u
 meas tran vbb1 find v(bitb) at=3.770u
-if vb1 > half or vbb1 < half
+if vb1 gt half or vbb1 lt half
   let errors = errors + 1
 end
 meas tran ts2 when v(strobe)=half rise=1 from=6.200u to=6.300u
@@ -42,7 +42,7 @@ meas tran tb2 when v(bit)=half cross=1 from=6.200u to=6.400u
 let delay[2] = tb2 - ts2
 meas tran vb2 find v(bit) at=6.270u
 meas tran vbb2 find v(bitb) at=6.270u
-if vb2 < half or vbb2 > half
+if vb2 lt half or vbb2 gt half
   let errors = errors + 1
 end
 meas tran ts3 when v(strobe)=half rise=1 from=8.700u to=8.800u
@@ -50,7 +50,7 @@ meas tran tb3 when v(bit)=half cross=1 from=8.700u to=8.900u
 let delay[3] = tb3 - ts3
 meas tran vb3 find v(bit) at=8.770u
 meas tran vbb3 find v(bitb) at=8.770u
-if vb3 > half or vbb3 < half
+if vb3 gt half or vbb3 lt half
   let errors = errors + 1
 end
 meas tran ts4 when v(strobe)=half rise=1 from=11.200u to=11.300u
@@ -58,7 +58,7 @@ meas tran tb4 when v(bit)=half cross=1 from=11.200u to=11.400u
 let delay[4] = tb4 - ts4
 meas tran vb4 find v(bit) at=11.270u
 meas tran vbb4 find v(bitb) at=11.270u
-if vb4 < half or vbb4 > half
+if vb4 lt half or vbb4 gt half
   let errors = errors + 1
 end
 meas tran ts5 when v(strobe)=half rise=1 from=13.700u to=13.800u
@@ -66,7 +66,7 @@ meas tran tb5 when v(bit)=half cross=1 from=13.700u to=13.900u
 let delay[5] = tb5 - ts5
 meas tran vb5 find v(bit) at=13.770u
 meas tran vbb5 find v(bitb) at=13.770u
-if vb5 > half or vbb5 < half
+if vb5 gt half or vbb5 lt half
   let errors = errors + 1
 end
 meas tran ts6 when v(strobe)=half rise=1 from=16.200u to=16.300u
@@ -74,7 +74,7 @@ meas tran tb6 when v(bit)=half cross=1 from=16.200u to=16.400u
 let delay[6] = tb6 - ts6
 meas tran vb6 find v(bit) at=16.270u
 meas tran vbb6 find v(bitb) at=16.270u
-if vb6 < half or vbb6 > half
+if vb6 lt half or vbb6 gt half
   let errors = errors + 1
 end
 meas tran ts7 when v(strobe)=half rise=1 from=18.700u to=18.800u
@@ -82,7 +82,7 @@ meas tran tb7 when v(bit)=half cross=1 from=18.700u to=18.900u
 let delay[7] = tb7 - ts7
 meas tran vb7 find v(bit) at=18.770u
 meas tran vbb7 find v(bitb) at=18.770u
-if vb7 > half or vbb7 < half
+if vb7 gt half or vbb7 lt half
   let errors = errors + 1
 end
 * the first decision has no known previous state, so only its level is checked

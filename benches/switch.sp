@@ -68,19 +68,19 @@ let pole_to_crossover = series_pole_mhz/4
 let gc = v(gate) - v(s1)
 let max_gate_channel_v = vecmax(gc)
 let gc = v(gate) - v(s2)
-if vecmax(gc) > max_gate_channel_v
+if vecmax(gc) gt max_gate_channel_v
   let max_gate_channel_v = vecmax(gc)
 end
 let gc = v(gate) - v(s3)
-if vecmax(gc) > max_gate_channel_v
+if vecmax(gc) gt max_gate_channel_v
   let max_gate_channel_v = vecmax(gc)
 end
 let gc = v(gate) - v(s4)
-if vecmax(gc) > max_gate_channel_v
+if vecmax(gc) gt max_gate_channel_v
   let max_gate_channel_v = vecmax(gc)
 end
 let gc = v(gate) - v(s5)
-if vecmax(gc) > max_gate_channel_v
+if vecmax(gc) gt max_gate_channel_v
   let max_gate_channel_v = vecmax(gc)
 end
 meas tran vgate find v(gate) at=6.2u
