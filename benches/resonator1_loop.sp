@@ -12,16 +12,18 @@ resonator1 loop gain with the switches held in a phase
 vvdd vdd 0 {vdd}
 .include benches/held_phase.spice
 
-* differential probe across the series resistance of the active feedback pair,
-* antisymmetric on the two sides, Tian's voltage and current injection
+* Middlebrook double injection. The differential probe sits across the series
+* resistance of the active feedback pair, where the resonator closes its loop,
+* antisymmetric on the two sides. The common-mode probe sits across the ota's
+* output resistors, which every common-mode path passes, symmetric.
 vdp xres1.xcra_p.1 xres1.ap1 dc 0 ac {dmv}
 vdn xres1.xcra_n.1 xres1.ap2 dc 0 ac {-dmv}
 idp 0 xres1.ap1 dc 0 ac {dmi}
 idn 0 xres1.ap2 dc 0 ac {-dmi}
-
-* common-mode probe across the sense resistor of the ota
-vcp xres1.xota.ocm xres1.xota.cmg dc 0 ac {cmv}
-icp 0 xres1.xota.cmg dc 0 ac {cmi}
+vcp xres1.xota.dp y1p dc 0 ac {cmv}
+vcn xres1.xota.dn y1n dc 0 ac {cmv}
+icp 0 y1p dc 0 ac {cmi}
+icn 0 y1n dc 0 ac {cmi}
 
 .control
 let pi = 3.14159265
@@ -32,22 +34,17 @@ alterparam dmv = 0
 alterparam dmi = 1
 reset
 ac dec 40 100 100meg
-let vb1 = ac1.v(xres1.ap1)
-let i1 = ac1.i(vdp)
-let vb2 = v(xres1.ap1)
-let i2 = i(vdp)
-let ratio = vb2 * i1 / i2
-let alpha = (vb1 + 1 - ratio) / (vb1 - ratio)
-let zload = vb1 / i1
-let zdrive = (alpha - 1) * vb2 / i2
-let dm_loop = -alpha * zload / (zload + zdrive)
+let tv = -(ac1.v(xres1.xcra_p.1) - ac1.v(xres1.xcra_n.1)) / (ac1.v(xres1.ap1) - ac1.v(xres1.ap2))
+let id = i(vdp) - i(vdn)
+let ti = -id / (id + 2)
+let dm_loop = (tv * ti - 1) / (tv + ti + 2)
 meas ac dm_crossover_hz when vdb(dm_loop)=0
 meas ac dm_phase find vp(dm_loop) when vdb(dm_loop)=0
 let dm_phase_margin_deg = 180 + dm_phase * 180 / pi
 let dm_crossover_mhz = dm_crossover_hz / 1e6
 print dm_phase_margin_deg dm_crossover_mhz
 
-* integrating phase, common-mode loop at the sense pair
+* integrating phase, common-mode loop
 alterparam dmi = 0
 alterparam cmv = 1
 reset
@@ -56,15 +53,10 @@ alterparam cmv = 0
 alterparam cmi = 1
 reset
 ac dec 40 100 100meg
-let vb1 = ac3.v(xres1.xota.cmg)
-let i1 = ac3.i(vcp)
-let vb2 = v(xres1.xota.cmg)
-let i2 = i(vcp)
-let ratio = vb2 * i1 / i2
-let alpha = (vb1 + 1 - ratio) / (vb1 - ratio)
-let zload = vb1 / i1
-let zdrive = (alpha - 1) * vb2 / i2
-let cm_loop = -alpha * zload / (zload + zdrive)
+let tv = -(ac3.v(xres1.xota.dp) + ac3.v(xres1.xota.dn)) / (ac3.v(y1p) + ac3.v(y1n))
+let ic = i(vcp) + i(vcn)
+let ti = -ic / (ic + 2)
+let cm_loop = (tv * ti - 1) / (tv + ti + 2)
 meas ac cm_crossover_hz when vdb(cm_loop)=0
 meas ac cm_phase find vp(cm_loop) when vdb(cm_loop)=0
 let cm_phase_margin_deg = 180 + cm_phase * 180 / pi
@@ -81,15 +73,10 @@ alterparam dmv = 0
 alterparam dmi = 1
 reset
 ac dec 40 100 100meg
-let vb1 = ac5.v(xres1.ap1)
-let i1 = ac5.i(vdp)
-let vb2 = v(xres1.ap1)
-let i2 = i(vdp)
-let ratio = vb2 * i1 / i2
-let alpha = (vb1 + 1 - ratio) / (vb1 - ratio)
-let zload = vb1 / i1
-let zdrive = (alpha - 1) * vb2 / i2
-let p1_loop = -alpha * zload / (zload + zdrive)
+let tv = -(ac5.v(xres1.xcra_p.1) - ac5.v(xres1.xcra_n.1)) / (ac5.v(xres1.ap1) - ac5.v(xres1.ap2))
+let id = i(vdp) - i(vdn)
+let ti = -id / (id + 2)
+let p1_loop = (tv * ti - 1) / (tv + ti + 2)
 meas ac p1_crossover_hz when vdb(p1_loop)=0
 meas ac p1_phase find vp(p1_loop) when vdb(p1_loop)=0
 let p1_dm_phase_margin_deg = 180 + p1_phase * 180 / pi

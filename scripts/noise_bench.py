@@ -21,7 +21,8 @@ DECK = """resonator1 noise with the integrating-phase switches held
 vvdd vdd 0 {{vdd}}
 .include "{root}/benches/held_phase.spice"
 .control
-noise v(y1p,y1n) vrp_src dec 20 100 50meg
+alter @vrp[acmag] = 1
+noise v(y1p,y1n) vrp dec 20 100 50meg
 setplot noise1
 let psd = onoise_spectrum * onoise_spectrum
 wrdata {folder}/onoise.txt psd
