@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work against the specification, by
+working concrete cases through it. Each fault below was shown with a failing
+case and fixed in the plan. The last column names the test or run that covers
+it. Figures are schematic figures from ``signoff sim signoff/modulator.toml
+BENCH --corner CORNER`` unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With two pair selects from a divide-by-two, a pair returns in the wiring
+       it was stored in, the resonator poles move to DC and fs/2 and the band
+       is not shaped.
+     - blocker
+     - Four pair states (A straight, B straight, A crossed, B crossed) from a
+       two-bit Gray counter with no reset, selects held off in the boundary
+       gap.
+     - ``make check``: ``resonator1_ring`` and ``resonator2_ring`` store one
+       packet and check that it returns inverted at every use, the ring check
+       exits non-zero on a wrong sign. ``clock_gen_start`` starts the counter
+       from each of its four states at ss_cold and ff_hot and counts sequence
+       errors. R1_FIGURES
+   * - R2
+     - With no coupling between the resonators both noise zeros sit at fs/4,
+       which leaves under 2 dB for every loss against the 64 dB row.
+     - serious
+     - Cg = g Cs1/(k1 k2) from y2 into the first resonator splits the zeros to
+       fs/4 +- 1.15 kHz.
+     - ``tests/test_budget.py`` checks that the zeros computed from the
+       capacitor ratios equal the synthesized ones, and that removing Cg moves
+       them back to fs/4 and lowers the SQNR. ``make budget`` reads the
+       capacitors from the netlists: R2_FIGURES
+   * - R3
+     - In the reconnection phase the feedback factor is about 0.9 and the
+       output drives Cs2 and the summer, so an OTA with 60 degrees in p2 has
+       less margin in p1, where it settles the largest step.
+     - serious
+     - Each OTA is compensated for the worse of the two phases with its real
+       load.
+     - ``resonator1_loop`` and ``resonator2_loop`` print the margin with the
+       p1 switches held (p1_dm_phase_margin_deg), ``resonator1_step`` prints
+       the settling of a 0.8 V reconnection step (p1_settle_ns). R3_FIGURES
+   * - R4
+     - A switch rule of RC under 20 ns allows about 40 kOhm in series with a
+       feedback pair, a pole next to the loop crossover.
+     - serious
+     - Every switch on a summing node or an OTA output is a short NMOS whose
+       gate a booster drives to vcm + vdd.
+     - ``switch`` prints the on-resistance over the swing, the series pole and
+       its ratio to the crossover, and the highest gate-to-channel voltage.
+       The loop rows run with the real switches. R4_FIGURES
+   * - R5
+     - The first stage's output sits at the second-stage gate-source voltage,
+       so the tail at ss_cold and the cascode at ff_hot leave a window of
+       -20 to +50 mV before mismatch.
+     - serious
+     - Short, dense second-stage NMOS, long input pair, cascode gate from a
+       replica of the input device.
+     - ``ota1_dc`` prints VDS - VDSAT of every first-stage device at each
+       corner and in its mismatch samples. R5_FIGURES
+   * - R6
+     - The OTA noise was referred through (Cr/Cs)^2 with beta upside down, and
+       the transfer-phase kT/C was counted twice.
+     - serious
+     - The OTA term is the summing-node noise sampled at the end of p2, and
+       kT/C is added for the sampling phase only.
+     - ``noise`` (an estimate) at every corner in sign-off.
+       ``tests/test_noisefold.py`` folds a flat PSD of known level within 1 %
+       and fails if beta squared is left out. R6_FIGURES
+   * - R7
+     - 6.9 time constants ignore the large-signal start of a weak-inversion
+       input pair and the ringing of a 55 to 60 degree loop, and GBW falls to
+       about 3.8 MHz at ss_hot.
+     - serious
+     - beta GBW at least 2.1 MHz at ss_hot, beta at least 0.55 in p2, GBW
+       6 MHz at tt.
+     - ``resonator1_step`` at every corner in sign-off (row
+       resonator1_settling). R7_FIGURES
+   * - R8
+     - An open-loop replay of the model at its pole frequency turns a sampling
+       skew into linear growth, so the agreement row fails with a correct
+       circuit.
+     - serious
+     - The model's first resonator is replayed with the transistor run's own
+       sampled values.
+     - The model is not built yet. The item stands in the pending list.
+   * - R9
+     - The strobe fired on the edge on which Cs1 and Cs2 stop sampling, so
+       comparator kickback could reach the sampled charge.
+     - minor
+     - The strobe is delayed from the fall of p1e by more than the turn-off
+       of the top-plate switches at ss_cold.
+     - ``clock_gen`` prints the strobe delay after p1e falls. R9_FIGURES
+   * - R10
+     - The CPU budget assumed an unmeasured 8 minutes per 160-cycle run.
+     - minor
+     - Mismatch runs use the short OTA gain bench. The tt run time is
+       measured.
+     - ``modulator`` at tt prints its time points and the run log gives its
+       CPU time. R10_FIGURES
