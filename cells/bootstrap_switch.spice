@@ -4,7 +4,7 @@
 xm1 clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm2 clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* sampling switch, wide for a flat on-resistance at ss_cold
+* input switch, wide for a flat on-resistance at ss_cold
 xm3 in gate out vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * bootstrap capacitor, 0.5 pF against about 40 fF on the gate node
