@@ -21,6 +21,12 @@ crcv vcmcv 0 1n
 vrci vrci 0 {vcm}
 rrci vrci vcmci 50
 crci vcmci 0 1n
+vrdv vrdv 0 {vcm}
+rrdv vrdv vcmdv 50
+crdv vcmdv 0 1n
+vrdi vrdi 0 {vcm}
+rrdi vrdi vcmdi 50
+crdi vcmdi 0 1n
 
 * integrating phase p2: feedback Cr1, input Cs1 + Cg + parasitic, light output
 .subckt net2 op on ip in vcm vss
@@ -122,6 +128,22 @@ icipj 0 mcip dc 0 ac 1
 icinj 0 mcin dc 0 ac 1
 xnci ocip ocin icip icin vcmci vss net2
 
+* common-mode loop in p1, where the feedback pair alone sets the summing node
+idv vdd bdv 1u
+xdv vdd vss idvp idvn odvp odvn vcmdv bdv ota1
+vdvp odvp xdv.dp dc 0 ac 1
+vdvn odvn xdv.dn dc 0 ac 1
+xndv odvp odvn idvp idvn vcmdv vss net1
+idi vdd bdi 1u
+xdi vdd vss idip idin odip odin vcmdi bdi ota1
+vdiap mdip xdi.dp 0
+vdian mdin xdi.dn 0
+vdibp mdip odip 0
+vdibn mdin odin 0
+idipj 0 mdip dc 0 ac 1
+idinj 0 mdin dc 0 ac 1
+xndi odip odin idip idin vcmdi vss net1
+
 * open loop with the p2 load, inputs driven through large capacitors
 vrol vrol 0 {vcm}
 rrol vrol vcmol 50
@@ -151,6 +173,9 @@ let t1 = (tv1*q1 - 1)/(tv1 + q1 + 2)
 let tvc = -(v(xcv.dp) + v(xcv.dn))/(v(ocvp) + v(ocvn))
 let qc = (i(vciap) + i(vcian))/(i(vcibp) + i(vcibn))
 let tc = (tvc*qc - 1)/(tvc + qc + 2)
+let tvd = -(v(xdv.dp) + v(xdv.dn))/(v(odvp) + v(odvn))
+let qd = (i(vdiap) + i(vdian))/(i(vdibp) + i(vdibn))
+let td = (tvd*qd - 1)/(tvd + qd + 2)
 let aol = (v(aolp) - v(aoln))/(v(iolp) - v(ioln))
 
 let t2db = db(t2)
@@ -160,6 +185,8 @@ let aoldb = db(aol)
 let t2ph = 180/pi*cph(t2)
 let t1ph = 180/pi*cph(t1)
 let tcph = 180/pi*cph(tc)
+let tddb = db(td)
+let tdph = 180/pi*cph(td)
 
 meas ac dc_gain_db find aoldb at=10
 meas ac fc_p2 when t2db=0 fall=1
@@ -168,6 +195,8 @@ meas ac fc_p1 when t1db=0 fall=1
 meas ac ph_p1 find t1ph when t1db=0 fall=1
 meas ac fc_cm when tcdb=0 fall=1
 meas ac ph_cm find tcph when tcdb=0 fall=1
+meas ac fc_cm_p1 when tddb=0 fall=1
+meas ac ph_cm_p1 find tdph when tddb=0 fall=1
 meas ac t2_lf find t2db at=1k
 meas ac tc_lf find tcdb at=1k
 let tclfph = tcph
@@ -182,6 +211,8 @@ let fc_cm_mhz = fc_cm/1e6
 let dm_pm_p2_deg = 180 + ph_p2
 let dm_pm_p1_deg = 180 + ph_p1
 let cm_pm_deg = 180 + ph_cm
+let fc_cm_p1_mhz = fc_cm_p1/1e6
+let cm_pm_p1_deg = 180 + ph_cm_p1
 echo "gbw_mhz = $&gbw_mhz"
 echo "fc_p2_mhz = $&fc_p2_mhz"
 echo "fc_p1_mhz = $&fc_p1_mhz"
@@ -189,5 +220,7 @@ echo "fc_cm_mhz = $&fc_cm_mhz"
 echo "dm_pm_p2_deg = $&dm_pm_p2_deg"
 echo "dm_pm_p1_deg = $&dm_pm_p1_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
+echo "fc_cm_p1_mhz = $&fc_cm_p1_mhz"
+echo "cm_pm_p1_deg = $&cm_pm_p1_deg"
 .endc
 .end
