@@ -27,7 +27,7 @@ crn vrefn 0 1n
 ccm vcm 0 1n
 ibias vdd ibias pwl(0 0 1u 2u)
 
-vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 1.245u 2.5u)
+vclk clk_src 0 pulse(0 {vdd} 20n 5n 5n 1.245u 2.5u)
 rclk clk_src clk 50
 
 * input through 1 kOhm per side

@@ -75,12 +75,16 @@ Narrower loads made the load gate faster, but their higher VDSAT cut ota1's gain
 at ss_hot to 52 dB. The full-width loads were kept, at the cost of a slower
 large-signal common-mode recovery (about 8 us from a latched start at tt).
 
-Transient stalled on a clock edge at the stop time
---------------------------------------------------
+Transient stalls on clock edges
+-------------------------------
 
 A modulator run whose stop time fell exactly on a clock edge (a multiple of
-2.5 us) did not finish, while the same run stopped 0.1 us later took seconds.
-Every transient testbench now stops off a clock edge.
+2.5 us) did not finish. Later runs stopped with "timestep too small" at 42.5,
+67.5 and 77.5 us, each exactly on a clock edge, and some stopped 0.27 us into
+the supply ramp. The clock source now starts its edges 20 ns after each
+multiple of the period, every transient testbench stops off a clock edge, and
+a 10 GOhm shunt from every node to ground (rshunt) holds nodes that are left
+with only capacitors during the ramp.
 
 Resonator operating point with held switches
 --------------------------------------------
