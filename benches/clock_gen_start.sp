@@ -129,6 +129,9 @@ foreach d 0 1 2 3
 end
 
 print sequence_errors
+if sequence_errors gt 0
+  echo "Error: the pair selects left their sequence"
+end
 print start_states
 print checked_periods
 .endc

@@ -40,6 +40,7 @@ xdut vdd 0 inp inn vrefp vrefn vcm clk ibias bit modulator
 cbit bit 0 10f
 
 .save v(bit) v(vdd) i(vvdd) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+.save v(xdut.g_as) v(xdut.g_bs) v(xdut.g_ax) v(xdut.g_bx)
 
 .csparam tstop={tstop}
 .csparam tmeasure={tmeasure}
@@ -51,7 +52,21 @@ tran 2.5u $&tstop
 meas tran supply_ua avg i(vvdd) from=$&tmeasure to=400u
 let power_uw = -supply_ua * supply * 1e6
 print power_uw
-meas tran y1_peak_v max v(xdut.y1p) from=$&tmeasure to=400u
+let y1_swing = abs(v(xdut.y1p) - v(xdut.y1n))
+let y2_swing = abs(v(xdut.y2p) - v(xdut.y2n))
+meas tran y1_peak_v max y1_swing from=$&tmeasure to=400u
+meas tran y2_peak_v max y2_swing from=$&tmeasure to=400u
+
+* highest boosted gate over the lowest resonator output, a bound on the
+* gate-to-channel voltage of every pair switch
+let gate_a = (v(xdut.g_as) + v(xdut.g_bs) + abs(v(xdut.g_as) - v(xdut.g_bs))) / 2
+let gate_b = (v(xdut.g_ax) + v(xdut.g_bx) + abs(v(xdut.g_ax) - v(xdut.g_bx))) / 2
+let gate_top = (gate_a + gate_b + abs(gate_a - gate_b)) / 2
+let low_1 = (v(xdut.y1p) + v(xdut.y1n) - abs(v(xdut.y1p) - v(xdut.y1n))) / 2
+let low_2 = (v(xdut.y2p) + v(xdut.y2n) - abs(v(xdut.y2p) - v(xdut.y2n))) / 2
+let channel_low = (low_1 + low_2 - abs(low_1 - low_2)) / 2
+let stress = gate_top - channel_low
+meas tran max_gate_channel_v max stress from=$&tmeasure to=400u
 rusage time
 let time_points = length(time)
 print time_points
