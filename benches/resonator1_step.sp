@@ -41,9 +41,9 @@ meas tran t_transfer when v(xclocks.p2e)=0.5 rise=1 td=21u
 meas tran y_final find y1 at=22.45u
 let error = abs(y1 - y_final)
 meas tran t_settled when error=0.0003 cross=last from=21.2u to=22.45u
-meas tran step_mv find y1 at=22.45u
+meas tran y_step find y1 at=22.45u
 let settle_ns = (t_settled - t_transfer) * 1e9
-let step_mv = step_mv * 1000
+let step_mv = y_step * 1000
 print settle_ns step_mv
 
 * 0.8 V reconnection step at the p1 of period 10, after two packets of 0.4 V
