@@ -38,8 +38,9 @@ let tv = -(ac1.v(xres2.xcra_p.1) - ac1.v(xres2.xcra_n.1)) / (ac1.v(xres2.ap1) - 
 let id = i(vdp) - i(vdn)
 let ti = -id / (id + 2)
 let dm_loop = (tv * ti - 1) / (tv + ti + 2)
-meas ac dm_crossover_hz when vdb(dm_loop)=0
-meas ac dm_phase find vp(dm_loop) when vdb(dm_loop)=0
+meas ac dm_crossover_hz when vdb(dm_loop)=0 fall=1
+let dm_loop_phase = cph(dm_loop)
+meas ac dm_phase find dm_loop_phase when vdb(dm_loop)=0 fall=1
 let dm_phase_margin_deg = 180 + dm_phase * 180 / pi
 let dm_crossover_mhz = dm_crossover_hz / 1e6
 print dm_phase_margin_deg dm_crossover_mhz
@@ -57,8 +58,9 @@ let tv = -(ac3.v(xres2.xota.dp) + ac3.v(xres2.xota.dn)) / (ac3.v(y2p) + ac3.v(y2
 let ic = i(vcp) + i(vcn)
 let ti = -ic / (ic + 2)
 let cm_loop = (tv * ti - 1) / (tv + ti + 2)
-meas ac cm_crossover_hz when vdb(cm_loop)=0
-meas ac cm_phase find vp(cm_loop) when vdb(cm_loop)=0
+meas ac cm_crossover_hz when vdb(cm_loop)=0 fall=1
+let cm_loop_phase = cph(cm_loop)
+meas ac cm_phase find cm_loop_phase when vdb(cm_loop)=0 fall=1
 let cm_phase_margin_deg = 180 + cm_phase * 180 / pi
 let cm_crossover_mhz = cm_crossover_hz / 1e6
 print cm_phase_margin_deg cm_crossover_mhz
@@ -77,8 +79,9 @@ let tv = -(ac5.v(xres2.xcra_p.1) - ac5.v(xres2.xcra_n.1)) / (ac5.v(xres2.ap1) - 
 let id = i(vdp) - i(vdn)
 let ti = -id / (id + 2)
 let p1_loop = (tv * ti - 1) / (tv + ti + 2)
-meas ac p1_crossover_hz when vdb(p1_loop)=0
-meas ac p1_phase find vp(p1_loop) when vdb(p1_loop)=0
+meas ac p1_crossover_hz when vdb(p1_loop)=0 fall=1
+let p1_loop_phase = cph(p1_loop)
+meas ac p1_phase find p1_loop_phase when vdb(p1_loop)=0 fall=1
 let p1_dm_phase_margin_deg = 180 + p1_phase * 180 / pi
 let p1_dm_crossover_mhz = p1_crossover_hz / 1e6
 print p1_dm_phase_margin_deg p1_dm_crossover_mhz
