@@ -46,9 +46,10 @@ cbit bit 0 10f
 .csparam tmeasure={tmeasure}
 .csparam supply={vdd}
 
-* the run stops off a clock edge, because a breakpoint on tstop stalled ngspice
+* the run stops off a clock edge and holds its step under 10 ns, because larger
+* steps and a breakpoint on tstop stalled ngspice at clock edges
 .control
-tran 2.5u $&tstop
+tran 2.5u $&tstop 0 10n
 meas tran supply_ua avg i(vvdd) from=$&tmeasure to=400u
 let power_uw = -supply_ua * supply * 1e6
 print power_uw

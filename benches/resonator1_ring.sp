@@ -33,7 +33,7 @@ rbitb bitb_src bitb 1k
 .save v(y1p) v(y1n)
 
 .control
-tran 2.5u 65.1u
+tran 2.5u 65.1u 0 10n
 linearize v(y1p) v(y1n)
 let y1 = v(y1p) - v(y1n)
 wrdata ring.txt y1

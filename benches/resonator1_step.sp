@@ -35,7 +35,7 @@ rbitb bitb_src bitb 1k
 
 .control
 * 300 mV step in the p2 of period 8
-tran 2.5u 25.1u
+tran 2.5u 25.1u 0 10n
 let y1 = v(y1p) - v(y1n)
 meas tran t_transfer when v(xclocks.p2e)=0.5 rise=1 td=21u
 meas tran y_final find y1 at=22.45u
@@ -50,7 +50,7 @@ print settle_ns step_mv
 alterparam step_input=0.32
 alterparam packets=2
 reset
-tran 2.5u 28.1u
+tran 2.5u 28.1u 0 10n
 let y1 = v(y1p) - v(y1n)
 meas tran t_reconnect when v(p1)=0.5 rise=1 td=24.9u
 meas tran y1_final find y1 at=26.2u

@@ -32,7 +32,7 @@ rxn x1n_src x1n 1k
 .save v(y2p) v(y2n)
 
 .control
-tran 2.5u 65.1u
+tran 2.5u 65.1u 0 10n
 linearize v(y2p) v(y2n)
 let y2 = v(y2p) - v(y2n)
 wrdata ring.txt y2
