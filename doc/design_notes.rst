@@ -80,11 +80,16 @@ Transient stalls on clock edges
 
 A modulator run whose stop time fell exactly on a clock edge (a multiple of
 2.5 us) did not finish. Later runs stopped with "timestep too small" at 42.5,
-67.5 and 77.5 us, each exactly on a clock edge, and some stopped 0.27 us into
-the supply ramp. The clock source now starts its edges 20 ns after each
-multiple of the period, every transient testbench stops off a clock edge, and
-a 10 GOhm shunt from every node to ground (rshunt) holds nodes that are left
-with only capacitors during the ramp.
+56.3, 67.5 and 77.5 us, each on a clock edge, and some stopped 0.27 us into the
+supply ramp. Gear integration with backward Euler, a larger gmin, a looser
+reltol, trapezoidal integration, more iterations per time point and a series
+resistance in the reference capacitors all still stopped on a clock edge. A
+run of the clock tree alone for 200 us did not stop. With the transient step
+held under 10 ns or 20 ns, 100 us of the whole modulator at tt ran through
+(5 ns stopped again at 45 us). Every transient testbench now holds its step
+under 10 ns, starts its clock edges 20 ns after each multiple of the period,
+stops off a clock edge, and a 10 GOhm shunt from every node to ground
+(rshunt) holds nodes that are left with only capacitors during the ramp.
 
 Resonator operating point with held switches
 --------------------------------------------
