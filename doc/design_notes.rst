@@ -111,3 +111,59 @@ of +0.120 V). The bottom-plate-sampled branch moves the charge Cs (vin - vref)
 out of the summing island, so a sampling capacitor on the same side as its
 feedback capacitor integrates with the opposite sign. The top-plate switch of
 each sampling capacitor now goes to the opposite summing node.
+
+Relaxation of the first resonator between the rails
+---------------------------------------------------
+
+After the first common-mode fix, ota1 in its resonator swung between 1.19 V and
+0.12 V with a period of about 6 us, the summing nodes following the output
+common mode. When the summing nodes fell, the input pair and its replica
+starved, but the load gate ``pl`` (16 pF on 1 uA) slewed so slowly that the
+loads kept sourcing current and pinned the outputs low, until ``pl`` drifted
+up and the outputs flipped to the top rail. The small-signal common-mode
+margins did not show it. The PMOS mirror units of ota1 were cut from 12/12 um
+to 4/8 um (about 4 pF on ``pl``) and the ``pb`` group from 12/12 um and 6/6 um
+to 2/6 um. The ring testbench then stored 260.8 mV for the expected 261 mV.
+
+Booster capacitor too small
+---------------------------
+
+With a 1.18 pF boost capacitor the boosted gate reached only 1.55 V at
+ss_cold, because charge sharing with about 100 fF of gates costs 8 %. The
+0.8 V switch then had 2.5 kOhm and its series pole was only 3.7 times the
+loop crossover. A 1.74 pF capacitor and smaller output and pull-down devices
+raised the level to 95 % of vcm + vdd and the ratio to 5.6.
+
+Bootstrap switch turn-off kick
+------------------------------
+
+At turn-off the output of the bootstrap switch fell 40 mV, because the pass
+PMOS still conducted while the gate was discharged and drained the boost
+capacitor while its bottom plate was still tied to the input. Pulling the
+bottom plate down later cut the kick to 27 mV, mostly common-mode. It does no
+harm as long as p1e opens the top plates first.
+
+Comparator hysteresis
+---------------------
+
+A NAND set-reset latch placed directly on the regenerative nodes of the
+StrongARM loaded them differently depending on the previous bit, and every
+decision of +-0.5 mV followed the previous one. Equal inverters between the
+StrongARM and a NOR latch removed it.
+
+Redirection in ngspice control blocks
+-------------------------------------
+
+In a ``.control`` block, ``>`` and ``<`` inside ``let`` are taken as output
+and input redirection. The start-state testbench then printed
+``sequence_errors = 0`` while its checks were broken. The control blocks use
+``gt``, ``lt`` and ``ne``, and each measure in a loop is guarded by a
+sentinel value.
+
+Clock generator operating point at ss_cold
+------------------------------------------
+
+The whole clock generator fails its operating point at ss_cold, although each
+gate converges alone. Its own testbenches set a 1 GOhm node shunt. The
+modulator and resonator testbenches power up from zero, so they need no
+operating point of the clock generator.
