@@ -1,5 +1,5 @@
 .param von={vcm+vdd}
-.param vweak={vcm+0.15}
+.param vweak={vcm+0.25}
 
 vrp vrp_src 0 {vrefp}
 vrn vrn_src 0 {vrefn}

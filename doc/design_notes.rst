@@ -97,7 +97,7 @@ Resonator operating point with held switches
 With the switches held in one phase, the summing nodes of a resonator connect
 only to capacitors, so the operating point for the loop-gain and noise
 analyses is undefined and ngspice's gmin and source stepping fail. The
-top-plate switch of the other phase is held weakly on (gate at vcm + 0.15 V),
+top-plate switch of the other phase is held weakly on (gate at vcm + 0.25 V),
 which ties the summing nodes to vcm through megaohms, far below the loop
 crossover.
 
