@@ -15,10 +15,8 @@ test: build
 
 # design-review cases: the pair sequence of both resonators and of the clock generator
 check: build
-	signoff sim $(CONFIG) resonator1_ring --corner tt
-	signoff sim $(CONFIG) resonator2_ring --corner tt
-	signoff sim $(CONFIG) clock_gen_start --corner ss_cold
-	signoff sim $(CONFIG) clock_gen_start --corner ff_hot
+	signoff sim $(CONFIG) resonator1_ring resonator2_ring --corner tt -j 2 --out build/check/ring
+	signoff sim $(CONFIG) clock_gen_start --corner ss_cold,ff_hot -j 2 --out build/check/start
 
 modulator: build
 	signoff sim $(CONFIG) modulator --corner $(CORNER)
@@ -29,7 +27,15 @@ budget:
 signoff: build
 	signoff run $(CONFIG)
 
-ci: test check signoff
+# the checks run beside the sign-off, whose verdict is printed last
+ci: test
+	mkdir -p build
+	$(MAKE) check > build/check.log 2>&1 & checking=$$!; \
+	$(MAKE) signoff > build/signoff.log 2>&1; verdict=$$?; \
+	wait $$checking; checked=$$?; \
+	cat build/check.log build/signoff.log; \
+	if [ $$checked -ne 0 ]; then echo "make check failed"; exit 1; fi; \
+	exit $$verdict
 
 clean:
 	rm -rf build
