@@ -2,7 +2,7 @@ CONFIG := signoff/modulator.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all build test check modulator budget signoff ci clean
+.PHONY: all build test check modulator budget plots signoff ci clean
 
 all: build
 
@@ -23,6 +23,9 @@ modulator: build
 
 budget:
 	$(PYTHON) scripts/budget.py --netlist blocks/resonator1.spice --netlist blocks/resonator2.spice --netlist blocks/summer.spice
+
+plots:
+	$(PYTHON) scripts/plot_ntf.py
 
 signoff: build
 	signoff run $(CONFIG)
