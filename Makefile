@@ -13,10 +13,20 @@ build:
 test: build
 	$(PYTHON) -m pytest -q
 
-# design-review cases: the pair sequence of both resonators and of the clock generator
+# Design-review cases: the pair sequence of both resonators and of the clock
+# generator. A run that fails is a miss, which passes only while signoff/pending
+# lists it as check_BENCH_CORNER; a listed miss that passes fails, so that its
+# row is removed.
+CHECKS := resonator1_ring:tt resonator2_ring:tt clock_gen_start:ss_cold clock_gen_start:ff_hot
+
 check: build
-	signoff sim $(CONFIG) resonator1_ring resonator2_ring --corner tt -j 2 --out build/check/ring
-	signoff sim $(CONFIG) clock_gen_start --corner ss_cold,ff_hot -j 2 --out build/check/start
+	@status=0; for run in $(CHECKS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; key=check_$${bench}_$${corner}; \
+	  if signoff sim $(CONFIG) $$bench --corner $$corner --out build/check/$$bench-$$corner; then \
+	    if grep -q "^$$key " signoff/pending; then echo "check: $$key passes, remove its row from signoff/pending"; status=1; fi; \
+	  elif grep -q "^$$key " signoff/pending; then echo "check: $$key failed, a listed miss in signoff/pending"; \
+	  else echo "check: $$key failed"; status=1; fi; \
+	done; exit $$status
 
 modulator: build
 	signoff sim $(CONFIG) modulator --corner $(CORNER)

@@ -16,6 +16,8 @@ BLOCKS = ["gates", "pair_switches", "resonator1", "resonator2", "summer", "bias_
 DECK = """resonator1 noise with the integrating-phase switches held
 .include "{header}"
 .include "{netlist}"
+* .noise needs the sparse solver, because KLU breaks it
+.option sparse
 {blocks}
 .param held=2
 vvdd vdd 0 {{vdd}}
