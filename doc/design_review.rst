@@ -38,7 +38,7 @@ BENCH --corner CORNER`` unless stated otherwise.
      - ``tests/test_budget.py`` checks that the zeros computed from the
        capacitor ratios equal the synthesized ones, and that removing Cg moves
        them back to fs/4 and lowers the SQNR. ``make budget`` reads the
-       capacitors from the netlists: R2_FIGURES
+       capacitors from the netlists: With the capacitors of the netlists the zeros lie at 98845.31 Hz and 101154.69 Hz (synthesized 98845.30 Hz and 101154.70 Hz), and the model gives a peak SQNR of 68.18 dB with Cg and 63.80 dB without (model, 65536 samples).
    * - R3
      - In the reconnection phase the feedback factor is about 0.9 and the
        output drives Cs2 and the summer, so an OTA with 60 degrees in p2 has
@@ -48,7 +48,7 @@ BENCH --corner CORNER`` unless stated otherwise.
        load.
      - ``resonator1_loop`` and ``resonator2_loop`` print the margin with the
        p1 switches held (p1_dm_phase_margin_deg), ``resonator1_step`` prints
-       the settling of a 0.8 V reconnection step (p1_settle_ns). R3_FIGURES
+       the settling of a 0.8 V reconnection step (p1_settle_ns). In the full sign-off run the p1 margin of resonator1 is 74.6 to 91.2 degrees and that of resonator2 66.1 to 79.0 degrees over the four corners. The 0.8 V reconnection step settles in 228 ns at tt and 325 ns at ss_hot (schematic).
    * - R4
      - A switch rule of RC under 20 ns allows about 40 kOhm in series with a
        feedback pair, a pole next to the loop crossover.
@@ -57,7 +57,7 @@ BENCH --corner CORNER`` unless stated otherwise.
        gate a booster drives to vcm + vdd.
      - ``switch`` prints the on-resistance over the swing, the series pole and
        its ratio to the crossover, and the highest gate-to-channel voltage.
-       The loop rows run with the real switches. R4_FIGURES
+       The loop rows run with the real switches. At ss_cold the switch has 1649 Ohm at most and its series pole lies 5.64 times above a 4 MHz crossover. The highest gate-to-channel voltage is 1.42 V at ff_hot in the switch testbench (schematic).
    * - R5
      - The first stage's output sits at the second-stage gate-source voltage,
        so the tail at ss_cold and the cascode at ff_hot leave a window of
@@ -66,7 +66,7 @@ BENCH --corner CORNER`` unless stated otherwise.
      - Short, dense second-stage NMOS, long input pair, cascode gate from a
        replica of the input device.
      - ``ota1_dc`` prints VDS - VDSAT of every first-stage device at each
-       corner and in its mismatch samples. R5_FIGURES
+       corner and in its mismatch samples. The smallest margins are 41 mV for the tail at ss_hot, 26 mV for the input pair and 20 mV for the cascode at ff_hot, and 61 mV for the cascode over the five mismatch samples at tt (schematic, full sign-off run). The ff_hot window is thin.
    * - R6
      - The OTA noise was referred through (Cr/Cs)^2 with beta upside down, and
        the transfer-phase kT/C was counted twice.
@@ -75,7 +75,7 @@ BENCH --corner CORNER`` unless stated otherwise.
        kT/C is added for the sampling phase only.
      - ``noise`` (an estimate) at every corner in sign-off.
        ``tests/test_noisefold.py`` folds a flat PSD of known level within 1 %
-       and fails if beta squared is left out. R6_FIGURES
+       and fails if beta squared is left out. The estimate is 17.4 uVrms at ss_cold, 30.7 at tt, 32.1 at ss_hot and 37.3 at ff_hot against the 40 uVrms row (schematic .noise plus kT/C, an estimate, full sign-off run).
    * - R7
      - 6.9 time constants ignore the large-signal start of a weak-inversion
        input pair and the ringing of a 55 to 60 degree loop, and GBW falls to
@@ -84,7 +84,7 @@ BENCH --corner CORNER`` unless stated otherwise.
      - beta GBW at least 2.1 MHz at ss_hot, beta at least 0.55 in p2, GBW
        6 MHz at tt.
      - ``resonator1_step`` at every corner in sign-off (row
-       resonator1_settling). R7_FIGURES
+       resonator1_settling). The 300 mV step settles in 267 ns at tt, 500 ns at ss_hot and 360 ns at ff_hot in the full sign-off run (schematic).
    * - R8
      - An open-loop replay of the model at its pole frequency turns a sampling
        skew into linear growth, so the agreement row fails with a correct
@@ -99,7 +99,7 @@ BENCH --corner CORNER`` unless stated otherwise.
      - minor
      - The strobe is delayed from the fall of p1e by more than the turn-off
        of the top-plate switches at ss_cold.
-     - ``clock_gen`` prints the strobe delay after p1e falls. R9_FIGURES
+     - ``clock_gen`` prints the strobe delay after p1e falls. The strobe rises 6.6 ns (tt) and 7.1 ns (ss_cold) after p1e falls, and 19.7 ns before p2 rises (schematic). The measurement of the disturbance itself is not built yet and stands in the pending list.
    * - R10
      - The CPU budget assumed an unmeasured 8 minutes per 160-cycle run.
      - minor
