@@ -1,4 +1,4 @@
-resonator1 settling of a 300 mV step and of a 0.8 V reconnection step
+resonator1 settling of a 300 mV step
 
 .include blocks/gates.spice
 .include blocks/pair_switches.spice
@@ -45,20 +45,5 @@ meas tran y_step find y1 at=22.45u
 let settle_ns = (t_settled - t_transfer) * 1e9
 let step_mv = y_step * 1000
 print settle_ns step_mv
-
-* 0.8 V reconnection step at the p1 of period 10, after two packets of 0.4 V
-alterparam step_input=0.32
-alterparam packets=2
-reset
-tran 2.5u 28.1u 0 10n
-let y1 = v(y1p) - v(y1n)
-meas tran t_reconnect when v(p1)=0.5 rise=1 td=24.9u
-meas tran y1_final find y1 at=26.2u
-meas tran y1_before find y1 at=24.95u
-let error = abs(y1 - y1_final)
-meas tran t1_settled when error=0.0008 cross=last from=25.0u to=26.2u
-let p1_settle_ns = (t1_settled - t_reconnect) * 1e9
-let p1_step_mv = (y1_before - y1_final) * 1000
-print p1_settle_ns p1_step_mv
 .endc
 .end

@@ -75,21 +75,35 @@ Narrower loads made the load gate faster, but their higher VDSAT cut ota1's gain
 at ss_hot to 52 dB. The full-width loads were kept, at the cost of a slower
 large-signal common-mode recovery (about 8 us from a latched start at tt).
 
-Transient stalls on clock edges
--------------------------------
+Transient stalls on clock edges (open)
+--------------------------------------
 
-A modulator run whose stop time fell exactly on a clock edge (a multiple of
-2.5 us) did not finish. Later runs stopped with "timestep too small" at 42.5,
-56.3, 67.5 and 77.5 us, each on a clock edge, and some stopped 0.27 us into the
-supply ramp. Gear integration with backward Euler, a larger gmin, a looser
-reltol, trapezoidal integration, more iterations per time point and a series
-resistance in the reference capacitors all still stopped on a clock edge. A
-run of the clock tree alone for 200 us did not stop. With the transient step
-held under 10 ns or 20 ns, 100 us of the whole modulator at tt ran through
-(5 ns stopped again at 45 us). Every transient testbench now holds its step
-under 10 ns, starts its clock edges 20 ns after each multiple of the period,
-stops off a clock edge, and a 10 GOhm shunt from every node to ground
-(rshunt) holds nodes that are left with only capacitors during the ramp.
+The whole-modulator transient does not finish. ngspice stops with "timestep too
+small" a few nanoseconds after a clock edge, with the step down to about
+1e-20 s, so Newton iteration fails at any step. The node it names changes from
+run to run (vrefp, vcm, the clock generator's clkn, p1e_raw or g2b). The stop
+moves with any change to the netlist or the options, and no setting found so
+far removes it:
+
+* Gear (second and first order), trapezoidal integration, reltol 1e-3 and
+  1e-5, a larger gmin, ten times more iterations per time point, trtol = 1, the
+  KLU solver, a series resistance or a smaller value for the reference
+  capacitors, a clock squared up from a sine (no source breakpoints) and a
+  maximum step of 5, 10 or 20 ns all still stopped on a clock edge somewhere
+  in 400 us.
+* With a maximum step of 10 ns and 20 ns, 100 us at tt ran through once each,
+  and with 10 ns and the sparse solver the tt run reached 170 us, but the same
+  settings stopped at 35 us with KLU and at 45 us with a 5 ns step.
+* The clock tree alone (clock generator and eight boosters) ran 200 us without
+  a stop, and so did a resonator testbench whose DAC never switches.
+
+Each testbench now holds its step under 10 ns, starts its clock edges 20 ns
+after each multiple of the period, stops off a clock edge, solves with KLU
+(the noise testbench keeps the sparse solver, because KLU breaks .noise), and
+shunts every node with 10 GOhm (rshunt), which cleared the stops that came
+0.27 us into the supply ramp. The 0.8 V reconnection step runs in its own
+testbench, so that a stop there cannot void the settling row. The cause is not
+found, and the main-function rows stay open until it is.
 
 Resonator operating point with held switches
 --------------------------------------------

@@ -28,7 +28,7 @@ BENCH --corner CORNER`` unless stated otherwise.
        packet and check that it returns inverted at every use, the ring check
        exits non-zero on a wrong sign. ``clock_gen_start`` starts the counter
        from each of its four states at ss_cold and ff_hot and counts sequence
-       errors. R1_FIGURES
+       errors. In the CI run at tt both resonators keep the sign of every use: resonator1 stores 260.8 mV and resonator2 119.9 mV, with no sign error in eight uses. Their magnitude loss per use, 0.90 % and 0.39 %, is over the 0.33 % allowed for 60 dB of gain, and stands in the pending list. The start-state bench found no sequence error from any of the four states at ss_cold and ff_hot (schematic).
    * - R2
      - With no coupling between the resonators both noise zeros sit at fs/4,
        which leaves under 2 dB for every loss against the 64 dB row.
@@ -47,7 +47,7 @@ BENCH --corner CORNER`` unless stated otherwise.
      - Each OTA is compensated for the worse of the two phases with its real
        load.
      - ``resonator1_loop`` and ``resonator2_loop`` print the margin with the
-       p1 switches held (p1_dm_phase_margin_deg), ``resonator1_step`` prints
+       p1 switches held (p1_dm_phase_margin_deg), ``resonator1_p1step`` prints
        the settling of a 0.8 V reconnection step (p1_settle_ns). In the full sign-off run the p1 margin of resonator1 is 74.6 to 91.2 degrees and that of resonator2 66.1 to 79.0 degrees over the four corners. The 0.8 V reconnection step settles in 228 ns at tt and 325 ns at ss_hot (schematic).
    * - R4
      - A switch rule of RC under 20 ns allows about 40 kOhm in series with a
@@ -106,4 +106,4 @@ BENCH --corner CORNER`` unless stated otherwise.
      - Mismatch runs use the short OTA gain bench. The tt run time is
        measured.
      - ``modulator`` at tt prints its time points and the run log gives its
-       CPU time. R10_FIGURES
+       CPU time. The tt run of the full sign-off with the sparse solver took 977 s of CPU for the first 170 us (70,795 time points) before ngspice stopped, so a whole run would take about 38 minutes, far over the 8-minute aim. The clock tree alone takes 7.75 minutes for 200 us with 62,814 time points, so the delay chains of the clock generator set the step. The miss stands in the pending list.

@@ -34,7 +34,30 @@ across both stages.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is a schematic figure from the full sign-off run
+(`signoff run signoff/modulator.toml`, as `make ci` runs it) unless the run is
+named otherwise. None comes from an extracted layout yet, and the model is not
+built yet.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| demodulated amplitude error, every corner | at most 2 % | not measured: the 160-cycle runs stop in ngspice (timestep too small on a clock edge, at 35 us at tt and 65 us at ss_cold) | pending |
+| demodulated amplitude error, tt | at most 2 % | not measured, as above | pending |
+| power at tt | at most 100 uW | 68.4 uW averaged from 80 us until the tt run stopped at 170 us (schematic, an earlier sign-off run with the sparse solver) | pending |
+| ota1 DC gain | at least 60 dB | 64.6 dB worst (ss_hot), 72.5 dB best | met |
+| ota1 DC gain, 5 mismatch samples at tt | at least 60 dB | 71.8 dB worst | met |
+| resonator1 settling of a 300 mV step | at most 800 ns | 267 ns (tt), 318 ns (ss_cold), 500 ns (ss_hot), 360 ns (ff_hot) | met |
+| resonator1 differential margin, p2 held | at least 55 deg | 73.1 deg worst (ff_hot) | met |
+| resonator1 common-mode margin, p2 held | at least 55 deg | 67.0 deg worst (ss_hot) | met |
+| resonator2 differential margin, p2 held | at least 55 deg | 69.7 deg worst (ff_hot) | met |
+| resonator2 common-mode margin, p2 held | at least 55 deg | 40.2 deg (ss_hot), 52.8 deg (ss_cold), 54.4 deg (ff_hot), 60.3 deg (tt) | missed, pending |
+| in-band input noise, an estimate | at most 40 uVrms | 37.3 uVrms worst (ff_hot) | met |
+| model SNDR, model agreement, decimation filter | | not built yet | pending |
+
+The loop budget (`make budget`, model) gives a peak SQNR of 68.2 dB with Cg and
+63.8 dB without it, over 65536 samples. The noise transfer function that the
+capacitor ratios realize is plotted in `doc/ntf.png` (model, written by
+`make plots`).
 
 ## Use
 
