@@ -69,6 +69,10 @@ make modulator     # the whole modulator at tt, prints the demodulated amplitude
 bash .ci/run       # installs what is missing, then builds, tests and signs off (make ci)
 ```
 
+At present ngspice stops the whole-modulator run with "timestep too small" on a
+clock edge before the 160 cycles end, so `make modulator` fails and prints no
+amplitude. The design notes list what was tried.
+
 `make test` runs the Python tests, `make check` the pair-sequence testbenches
 of both resonators and of the clock generator, and `make budget` prints the
 loop and noise budget.
