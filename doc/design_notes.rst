@@ -94,6 +94,8 @@ far removes it:
 * With a maximum step of 10 ns and 20 ns, 100 us at tt ran through once each,
   and with 10 ns and the sparse solver the tt run reached 170 us, but the same
   settings stopped at 35 us with KLU and at 45 us with a 5 ns step.
+* In the CI run with KLU the ff_hot run finished all 401 us (amplitude error
+  0.011 %), while tt, ss_cold and ss_hot stopped at 35, 65 and 319 us.
 * The clock tree alone (clock generator and eight boosters) ran 200 us without
   a stop, and so did a resonator testbench whose DAC never switches.
 

@@ -57,7 +57,7 @@ BENCH --corner CORNER`` unless stated otherwise.
        gate a booster drives to vcm + vdd.
      - ``switch`` prints the on-resistance over the swing, the series pole and
        its ratio to the crossover, and the highest gate-to-channel voltage.
-       The loop rows run with the real switches. At ss_cold the switch has 1649 Ohm at most and its series pole lies 5.64 times above a 4 MHz crossover. The highest gate-to-channel voltage is 1.42 V at ff_hot in the switch testbench (schematic).
+       The loop rows run with the real switches. At ss_cold the switch has 1649 Ohm at most and its series pole lies 5.64 times above a 4 MHz crossover. The highest gate-to-channel voltage is 1.42 V at ff_hot in the switch testbench (schematic). In the whole modulator at ff_hot the bound printed by the testbench (highest boosted gate less the lowest resonator output at any instant) reaches 1.63 V, above the 1.55 V aim, because y1 swings to 0.60 V differential; the bound pairs a gate with an output it may not switch, so the true figure is not measured yet.
    * - R5
      - The first stage's output sits at the second-stage gate-source voltage,
        so the tail at ss_cold and the cascode at ff_hot leave a window of

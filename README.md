@@ -41,18 +41,20 @@ built yet.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| demodulated amplitude error, every corner | at most 2 % | not measured: the 160-cycle runs stop in ngspice (timestep too small on a clock edge, at 35 us at tt and 65 us at ss_cold) | pending |
+| demodulated amplitude error, every corner | at most 2 % | 0.011 % at ff_hot (amplitude 0.29997 V); at tt, ss_cold and ss_hot ngspice stops the run with timestep too small on a clock edge (at 35, 65 and 319 us) | pending |
 | demodulated amplitude error, tt | at most 2 % | not measured, as above | pending |
 | power at tt | at most 100 uW | 68.4 uW averaged from 80 us until the tt run stopped at 170 us (schematic, an earlier sign-off run with the sparse solver) | pending |
 | ota1 DC gain | at least 60 dB | 64.6 dB worst (ss_hot), 72.5 dB best | met |
 | ota1 DC gain, 5 mismatch samples at tt | at least 60 dB | 71.8 dB worst | met |
-| resonator1 settling of a 300 mV step | at most 800 ns | 267 ns (tt), 318 ns (ss_cold), 500 ns (ss_hot), 360 ns (ff_hot) | met |
+| resonator1 settling of a 300 mV step | at most 800 ns | 267 ns (tt), 318 ns (ss_cold), 500 ns (ss_hot), 360 ns (ff_hot) | met (the ss_cold figure comes from a run that ngspice stopped in its second transient, which is now a separate testbench) |
 | resonator1 differential margin, p2 held | at least 55 deg | 73.1 deg worst (ff_hot) | met |
-| resonator1 common-mode margin, p2 held | at least 55 deg | 67.0 deg worst (ss_hot) | met |
+| resonator1 common-mode margin, p2 held | at least 55 deg | 50.2 deg at ss_hot (67.0 deg with the sparse solver), 71.1 to 73.6 deg elsewhere | missed, pending |
 | resonator2 differential margin, p2 held | at least 55 deg | 69.7 deg worst (ff_hot) | met |
-| resonator2 common-mode margin, p2 held | at least 55 deg | 40.2 deg (ss_hot), 52.8 deg (ss_cold), 54.4 deg (ff_hot), 60.3 deg (tt) | missed, pending |
+| resonator2 common-mode margin, p2 held | at least 55 deg | 40.2 deg (ss_hot), 54.3 deg (ff_hot), 58.2 deg (ss_cold), 60.2 deg (tt) | missed, pending |
 | in-band input noise, an estimate | at most 40 uVrms | 37.3 uVrms worst (ff_hot) | met |
 | model SNDR, model agreement, decimation filter | | not built yet | pending |
+
+At ff_hot the whole run drew 82.0 uW, and the resonator outputs peaked at 0.60 V (y1) and 0.21 V (y2) differential, above the 0.4 V of the plan for y1.
 
 The loop budget (`make budget`, model) gives a peak SQNR of 68.2 dB with Cg and
 63.8 dB without it, over 65536 samples. The noise transfer function that the
