@@ -46,7 +46,7 @@ built yet.
 | power at tt | at most 100 uW | 68.4 uW averaged from 80 us until the tt run stopped at 170 us (schematic, an earlier sign-off run with the sparse solver) | pending |
 | ota1 DC gain | at least 60 dB | 64.6 dB worst (ss_hot), 72.5 dB best | met |
 | ota1 DC gain, 5 mismatch samples at tt | at least 60 dB | 71.8 dB worst | met |
-| resonator1 settling of a 300 mV step | at most 800 ns | 267 ns (tt), 318 ns (ss_cold), 500 ns (ss_hot), 360 ns (ff_hot) | met (the ss_cold figure comes from a run that ngspice stopped in its second transient, which is now a separate testbench) |
+| resonator1 settling of a 300 mV step | at most 800 ns | 267 ns (tt), 318 ns (ss_cold), 500 ns (ss_hot), 360 ns (ff_hot) | met (at ss_cold from `signoff sim signoff/modulator.toml resonator1_step --corner ss_cold`, after the reconnection step moved to its own testbench) |
 | resonator1 differential margin, p2 held | at least 55 deg | 73.1 deg worst (ff_hot) | met |
 | resonator1 common-mode margin, p2 held | at least 55 deg | 50.2 deg at ss_hot (67.0 deg with the sparse solver), 71.1 to 73.6 deg elsewhere | missed, pending |
 | resonator2 differential margin, p2 held | at least 55 deg | 69.7 deg worst (ff_hot) | met |
