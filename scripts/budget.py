@@ -197,10 +197,9 @@ def capacitor_zeros(caps):
     return np.sort(np.angle(upper)) / (2 * np.pi) * FS, abs(upper).max()
 
 
-def feedback_factors(caps):
-    beta1 = value(caps, "cr1") / (value(caps, "cr1") + value(caps, "cs1") + value(caps, "cg") + CP1)
-    beta2 = value(caps, "cr2") / (value(caps, "cr2") + value(caps, "cs2") + CP2)
-    return beta1, beta2
+def feedback_factors(caps, corner="typ"):
+    cr1, cs1, cg, cr2, cs2 = (value(caps, name, corner) for name in ("cr1", "cs1", "cg", "cr2", "cs2"))
+    return cr1 / (cr1 + cs1 + cg + CP1), cr2 / (cr2 + cs2 + CP2)
 
 
 def leaks(caps, gain_db):

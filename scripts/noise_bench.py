@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from budget import CP1, capacitors_from_netlists, picofarads, value
+from budget import CP1, capacitors_from_netlists, feedback_factors, picofarads, value
 from noisefold import inband_power, refer_to_input, sampling_ktc
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -52,11 +52,8 @@ def main():
     corner = os.environ.get("SIGNOFF_CAP", "typ")
     caps = capacitors_from_netlists([ROOT / "blocks/resonator1.spice", ROOT / "blocks/resonator2.spice",
                                      ROOT / "blocks/summer.spice"])
-    cs1, cr1, cg = (value(caps, name, corner) * 1e-12 for name in ("cs1", "cr1", "cg"))
-    cp1 = CP1 * 1e-12
-    beta = cr1 / (cr1 + cs1 + cg + cp1)
-
-    ota = inband_power(data[:, 0], refer_to_input(data[:, 1], beta, cp1, cs1))
+    beta, _ = feedback_factors(caps, corner)
+    ota = inband_power(data[:, 0], refer_to_input(data[:, 1], beta, CP1 * 1e-12, value(caps, "cs1", corner) * 1e-12))
     ktc = sampling_ktc(min(picofarads(cap, corner) for cap in caps["cs1"].values()) * 1e-12,
                        float(os.environ["SIGNOFF_TEMP"]) + 273.15)
     print("the figures below are an estimate: .noise of the held integrating phase, folded, plus kT/C")

@@ -12,7 +12,7 @@ def ring(values, packet, uses):
 
     values[n] is the stored differential value at the start of period n+1.
     A packet stored in period `packet` must return inverted at every second
-    period, w(m + 2) = -w(m), while the other pair stays empty.
+    period, w(m + 2) = -w(m).
     """
     stored = values[packet:packet + 2 * uses + 1:2]
     if len(stored) < uses + 1:
