@@ -1,4 +1,5 @@
 CONFIG := signoff/modulator.toml
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 PYTHON ?= python3
 CORNER ?= tt
 
@@ -8,7 +9,7 @@ all: build
 
 build:
 	$(PYTHON) -m compileall -q scripts tests
-	signoff validate $(CONFIG)
+	for name in $(CONFIGS); do signoff validate signoff/$$name.toml || exit 1; done
 
 test: build
 	$(PYTHON) -m pytest -q
@@ -38,17 +39,23 @@ plots:
 	$(PYTHON) scripts/plot_ntf.py
 
 signoff: build
-	signoff run $(CONFIG)
+	status=0; for name in $(CONFIGS); do signoff run signoff/$$name.toml || status=1; done; exit $$status
 
-# the checks run beside the sign-off, whose verdict is printed last
+# Every configuration and the checks run at once, and each log is printed
+# whole, the whole-modulator verdict last.
 ci: test
-	mkdir -p build
-	$(MAKE) check > build/check.log 2>&1 & checking=$$!; \
-	$(MAKE) signoff > build/signoff.log 2>&1; verdict=$$?; \
+	@mkdir -p build/logs; started=$$(date +%s); \
+	$(MAKE) --no-print-directory check > build/logs/check.log 2>&1 & checking=$$!; \
+	pids=""; for name in $(CONFIGS); do \
+	  signoff run signoff/$$name.toml > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	wait $$checking; checked=$$?; \
-	cat build/check.log build/signoff.log; \
+	cat build/logs/check.log; \
+	for name in $(filter-out modulator,$(CONFIGS)) modulator; do cat build/logs/signoff-$$name.log; done; \
+	echo "sign-off wall time: $$(( $$(date +%s) - started )) s"; \
 	if [ $$checked -ne 0 ]; then echo "make check failed"; exit 1; fi; \
-	exit $$verdict
+	exit $$status
 
 clean:
 	rm -rf build

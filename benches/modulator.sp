@@ -40,37 +40,120 @@ xdut vdd 0 inp inn vrefp vrefn vcm clk ibias bit modulator
 cbit bit 0 10f
 
 .save v(bit) v(vdd) i(vvdd) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+.save v(xdut.g_p1) v(xdut.g_p1e) v(xdut.g_p2) v(xdut.g_p2e)
 .save v(xdut.g_as) v(xdut.g_bs) v(xdut.g_ax) v(xdut.g_bx)
+.save v(inp) v(inn) v(vcm)
+.save v(xdut.xres1.ap1) v(xdut.xres1.ab1) v(xdut.xres1.ap2) v(xdut.xres1.ab2)
+.save v(xdut.xres1.bp1) v(xdut.xres1.bb1) v(xdut.xres1.bp2) v(xdut.xres1.bb2)
+.save v(xdut.xres1.sp) v(xdut.xres1.sn) v(xdut.xres1.tp) v(xdut.xres1.tn)
+.save v(xdut.xres1.gp) v(xdut.xres1.gn)
+.save v(xdut.xres2.ap1) v(xdut.xres2.ab1) v(xdut.xres2.ap2) v(xdut.xres2.ab2)
+.save v(xdut.xres2.bp1) v(xdut.xres2.bb1) v(xdut.xres2.bp2) v(xdut.xres2.bb2)
+.save v(xdut.xres2.sp) v(xdut.xres2.sn) v(xdut.xres2.tp) v(xdut.xres2.tn)
+.save v(xdut.xres2.bp) v(xdut.xres2.bn)
+.save v(xdut.xsum.bup) v(xdut.xsum.bun) v(xdut.xsum.b1p) v(xdut.xsum.b1n)
+.save v(xdut.xsum.b2p) v(xdut.xsum.b2n)
 
 .csparam tstop={tstop}
 .csparam tmeasure={tmeasure}
 .csparam supply={vdd}
+.csparam common={vcm}
 
-* the run stops off a clock edge and holds its step under 10 ns, because larger
-* steps and a breakpoint on tstop stalled ngspice at clock edges
 .control
-tran 2.5u $&tstop 0 10n
-meas tran supply_ua avg i(vvdd) from=$&tmeasure to=400u
+tran 2.5u $&tstop
+rusage traniter tranpoints trantime > cost.txt
+let tend = tstop - 1u
+meas tran supply_ua avg i(vvdd) from=$&tmeasure to=$&tend
 let power_uw = -supply_ua * supply * 1e6
 print power_uw
-let y1_swing = abs(v(xdut.y1p) - v(xdut.y1n))
-let y2_swing = abs(v(xdut.y2p) - v(xdut.y2n))
-meas tran y1_peak_v max y1_swing from=$&tmeasure to=400u
-meas tran y2_peak_v max y2_swing from=$&tmeasure to=400u
 
-* highest boosted gate over the lowest resonator output, a bound on the
-* gate-to-channel voltage of every pair switch
-let gate_a = (v(xdut.g_as) + v(xdut.g_bs) + abs(v(xdut.g_as) - v(xdut.g_bs))) / 2
-let gate_b = (v(xdut.g_ax) + v(xdut.g_bx) + abs(v(xdut.g_ax) - v(xdut.g_bx))) / 2
-let gate_top = (gate_a + gate_b + abs(gate_a - gate_b)) / 2
-let low_1 = (v(xdut.y1p) + v(xdut.y1n) - abs(v(xdut.y1p) - v(xdut.y1n))) / 2
-let low_2 = (v(xdut.y2p) + v(xdut.y2n) - abs(v(xdut.y2p) - v(xdut.y2n))) / 2
-let channel_low = (low_1 + low_2 - abs(low_1 - low_2)) / 2
-let stress = gate_top - channel_low
-meas tran max_gate_channel_v max stress from=$&tmeasure to=400u
-rusage time
-let time_points = length(time)
-print time_points
+* continuous peaks, reconnection and transfer kicks included
+let y1d = v(xdut.y1p) - v(xdut.y1n)
+let y2d = v(xdut.y2p) - v(xdut.y2n)
+let y1_swing = abs(y1d)
+let y2_swing = abs(y2d)
+meas tran y1_peak_v max y1_swing from=$&tmeasure to=$&tend
+meas tran y2_peak_v max y2_swing from=$&tmeasure to=$&tend
+
+* peaks at the sampling instants, the falls of p1e and p2e
+let gate_mid = (common + supply) / 2
+let y1_sampled_peak_v = 0
+let y2_sampled_peak_v = 0
+let periods = 128
+foreach phase g_p1e g_p2e
+  let k = 1
+  while k le periods
+    let y1_at = 99
+    let y2_at = 99
+    meas tran y1_at find y1d when v(xdut.$phase)=$&gate_mid fall=$&k from=$&tmeasure > /dev/null
+    meas tran y2_at find y2d when v(xdut.$phase)=$&gate_mid fall=$&k from=$&tmeasure > /dev/null
+    let y1_sampled_peak_v = (y1_sampled_peak_v + abs(y1_at) + abs(y1_sampled_peak_v - abs(y1_at))) / 2
+    let y2_sampled_peak_v = (y2_sampled_peak_v + abs(y2_at) + abs(y2_sampled_peak_v - abs(y2_at))) / 2
+    let k = k + 1
+  end
+end
+print y1_sampled_peak_v
+print y2_sampled_peak_v
+
+* Gate-to-channel voltage of every boosted switch, taken against the lowest of
+* the nets that its group touches, so each figure is the worst device of a group.
+set pair_a = ( xres1.ap1 xres1.ab1 xres1.ap2 xres1.ab2 xres1.sp xres1.sn y1p y1n xres2.ap1 xres2.ab1 xres2.ap2 xres2.ab2 xres2.sp xres2.sn y2p y2n )
+set pair_b = ( xres1.bp1 xres1.bb1 xres1.bp2 xres1.bb2 xres1.sp xres1.sn y1p y1n xres2.bp1 xres2.bb1 xres2.bp2 xres2.bb2 xres2.sp xres2.sn y2p y2n )
+set top_p1e = ( xres1.tp xres1.tn xres2.tp xres2.tn )
+set top_p2e = ( xres1.tp xres1.tn xres1.sp xres1.sn xres2.tp xres2.tn xres2.sp xres2.sn )
+set bottom_p1 = ( xres1.gp xres1.gn y2p y2n xres2.bp xres2.bn y1p y1n xsum.bup xsum.bun xsum.b1p xsum.b1n xsum.b2p xsum.b2n )
+set bottom_p2 = ( xres1.gp xres1.gn xres2.bp xres2.bn xsum.bup xsum.bun xsum.b1p xsum.b1n xsum.b2p xsum.b2n )
+
+let low_a = v(vcm)
+foreach net $pair_a
+  let low_a = (low_a + v(xdut.$net) - abs(low_a - v(xdut.$net))) / 2
+end
+let low_b = v(vcm)
+foreach net $pair_b
+  let low_b = (low_b + v(xdut.$net) - abs(low_b - v(xdut.$net))) / 2
+end
+let low_p1e = v(vcm)
+foreach net $top_p1e
+  let low_p1e = (low_p1e + v(xdut.$net) - abs(low_p1e - v(xdut.$net))) / 2
+end
+let low_p2e = v(xdut.xres1.tp)
+foreach net $top_p2e
+  let low_p2e = (low_p2e + v(xdut.$net) - abs(low_p2e - v(xdut.$net))) / 2
+end
+let low_p1 = (v(inp) + v(inn) - abs(v(inp) - v(inn))) / 2
+foreach net $bottom_p1
+  let low_p1 = (low_p1 + v(xdut.$net) - abs(low_p1 - v(xdut.$net))) / 2
+end
+let low_p2 = v(vcm)
+foreach net $bottom_p2
+  let low_p2 = (low_p2 + v(xdut.$net) - abs(low_p2 - v(xdut.$net))) / 2
+end
+
+let stress_as = v(xdut.g_as) - low_a
+let stress_ax = v(xdut.g_ax) - low_a
+let stress_bs = v(xdut.g_bs) - low_b
+let stress_bx = v(xdut.g_bx) - low_b
+let stress_p1e = v(xdut.g_p1e) - low_p1e
+let stress_p2e = v(xdut.g_p2e) - low_p2e
+let stress_p1 = v(xdut.g_p1) - low_p1
+let stress_p2 = v(xdut.g_p2) - low_p2
+meas tran gate_channel_as_v max stress_as from=2u to=$&tend
+meas tran gate_channel_ax_v max stress_ax from=2u to=$&tend
+meas tran gate_channel_bs_v max stress_bs from=2u to=$&tend
+meas tran gate_channel_bx_v max stress_bx from=2u to=$&tend
+meas tran gate_channel_p1e_v max stress_p1e from=2u to=$&tend
+meas tran gate_channel_p2e_v max stress_p2e from=2u to=$&tend
+meas tran gate_channel_p1_v max stress_p1 from=2u to=$&tend
+meas tran gate_channel_p2_v max stress_p2 from=2u to=$&tend
+let stress_pairs = (gate_channel_as_v + gate_channel_ax_v + abs(gate_channel_as_v - gate_channel_ax_v)) / 2
+let stress_pairs = (stress_pairs + gate_channel_bs_v + abs(stress_pairs - gate_channel_bs_v)) / 2
+let stress_pairs = (stress_pairs + gate_channel_bx_v + abs(stress_pairs - gate_channel_bx_v)) / 2
+let stress_tops = (gate_channel_p1e_v + gate_channel_p2e_v + abs(gate_channel_p1e_v - gate_channel_p2e_v)) / 2
+let stress_bottoms = (gate_channel_p1_v + gate_channel_p2_v + abs(gate_channel_p1_v - gate_channel_p2_v)) / 2
+let max_gate_channel_v = (stress_pairs + stress_tops + abs(stress_pairs - stress_tops)) / 2
+let max_gate_channel_v = (max_gate_channel_v + stress_bottoms + abs(max_gate_channel_v - stress_bottoms)) / 2
+print max_gate_channel_v
+
 linearize v(bit) v(vdd)
 let decision = 2 * (v(bit) gt 0.5 * v(vdd)) - 1
 wrdata bits.txt decision
