@@ -28,6 +28,17 @@ icn 0 y1n dc 0 ac {cmi}
 .control
 let pi = 3.14159265
 
+* held operating point, to set beside the end of p2 in resonator1_step
+op
+let op_sum_cm_mv = 500*(v(xres1.sp) + v(xres1.sn))
+let op_sum_dm_mv = 1000*(v(xres1.sp) - v(xres1.sn))
+let op_out_cm_mv = 500*(v(y1p) + v(y1n))
+let op_out_dm_mv = 1000*(v(y1p) - v(y1n))
+echo "op_sum_cm_mv = $&op_sum_cm_mv"
+echo "op_sum_dm_mv = $&op_sum_dm_mv"
+echo "op_out_cm_mv = $&op_out_cm_mv"
+echo "op_out_dm_mv = $&op_out_dm_mv"
+
 * integrating phase, differential loop
 ac dec 40 100 100meg
 alterparam dmv = 0
@@ -70,6 +81,11 @@ alterparam held = 1
 alterparam cmi = 0
 alterparam dmv = 1
 reset
+op
+let op_p1_sum_cm_mv = 500*(v(xres1.sp) + v(xres1.sn))
+let op_p1_out_cm_mv = 500*(v(y1p) + v(y1n))
+echo "op_p1_sum_cm_mv = $&op_p1_sum_cm_mv"
+echo "op_p1_out_cm_mv = $&op_p1_out_cm_mv"
 ac dec 40 100 100meg
 alterparam dmv = 0
 alterparam dmi = 1
