@@ -31,6 +31,7 @@ vbitb bitb_src 0 pwl(0 0 20.1u 0 20.101u {vdd} {20.1u + packets * 2.5u - 0.05u} 
 rbitb bitb_src bitb 1k
 
 .save v(y1p) v(y1n) v(xclocks.p2e) v(p1)
+.save v(xres1.sp) v(xres1.sn) v(y2p) v(y2n) v(xres2.sp) v(xres2.sn)
 .csparam packets={packets}
 
 .control
@@ -45,5 +46,19 @@ meas tran y_step find y1 at=22.45u
 let settle_ns = (t_settled - t_transfer) * 1e9
 let step_mv = y_step * 1000
 print settle_ns step_mv
+
+* levels at the end of p2 before the step, beside the held operating points
+let sum1_cm = 500*(v(xres1.sp) + v(xres1.sn))
+let out1_cm = 500*(v(y1p) + v(y1n))
+let out1_dm = 1000*(v(y1p) - v(y1n))
+let sum2_cm = 500*(v(xres2.sp) + v(xres2.sn))
+let out2_cm = 500*(v(y2p) + v(y2n))
+let out2_dm = 1000*(v(y2p) - v(y2n))
+meas tran p2_end_sum1_cm_mv find sum1_cm when v(xclocks.p2e)=0.5 fall=1 td=19u
+meas tran p2_end_out1_cm_mv find out1_cm when v(xclocks.p2e)=0.5 fall=1 td=19u
+meas tran p2_end_out1_dm_mv find out1_dm when v(xclocks.p2e)=0.5 fall=1 td=19u
+meas tran p2_end_sum2_cm_mv find sum2_cm when v(xclocks.p2e)=0.5 fall=1 td=19u
+meas tran p2_end_out2_cm_mv find out2_cm when v(xclocks.p2e)=0.5 fall=1 td=19u
+meas tran p2_end_out2_dm_mv find out2_dm when v(xclocks.p2e)=0.5 fall=1 td=19u
 .endc
 .end
