@@ -47,3 +47,29 @@ rdc2n xres2.xcra_n.1 xres2.ab2 100meg noisy=0
 
 .nodeset v(xres1.sp)={vcm} v(xres1.sn)={vcm} v(y1p)={vcm} v(y1n)={vcm}
 .nodeset v(xres2.sp)={vcm} v(xres2.sn)={vcm} v(y2p)={vcm} v(y2n)={vcm}
+
+* ota levels midway between ss_cold and ff_hot
+.nodeset v(xres1.xota.tail)=0.2 v(xres1.xota.xp)=0.48 v(xres1.xota.xn)=0.48 v(xres1.xota.qt)=0.2
+.nodeset v(xres1.xota.rep)=0.43 v(xres1.xota.vcasc)=0.72 v(xres1.xota.fp)=0.72 v(xres1.xota.fn)=0.72
+.nodeset v(xres1.xota.pl)={vdd-0.5} v(xres1.xota.pb)={vdd-0.55} v(xres1.xota.cs)=0.3 v(xres1.xota.nbc)=0.3
+.nodeset v(xres1.xota.ocm)={vcm} v(xres1.xota.cmg)={vcm} v(xres1.xota.dp)={vcm} v(xres1.xota.dn)={vcm}
+.nodeset v(xres2.xota.tail)=0.2 v(xres2.xota.xp)=0.48 v(xres2.xota.xn)=0.48 v(xres2.xota.qt)=0.2
+.nodeset v(xres2.xota.rep)=0.43 v(xres2.xota.vcasc)=0.72 v(xres2.xota.fp)=0.72 v(xres2.xota.fn)=0.72
+.nodeset v(xres2.xota.pl)={vdd-0.5} v(xres2.xota.pb)={vdd-0.55} v(xres2.xota.cs)=0.3 v(xres2.xota.nbc)=0.3
+.nodeset v(xres2.xota.ocm)={vcm} v(xres2.xota.cmg)={vcm} v(xres2.xota.dp)={vcm} v(xres2.xota.dn)={vcm}
+
+* bootstrap switches of resonator1, whose top plate floats when held on
+.nodeset v(xres1.xbsp.top)={held == 1 ? vcm + vdd : vdd} v(xres1.xbsp.gate)={held == 1 ? vcm + vdd : 0}
+.nodeset v(xres1.xbsp.bot)={held == 1 ? vcm : 0} v(xres1.xbsp.ctl)={held == 1 ? vcm : vdd}
+.nodeset v(xres1.xbsn.top)={held == 1 ? vcm + vdd : vdd} v(xres1.xbsn.gate)={held == 1 ? vcm + vdd : 0}
+.nodeset v(xres1.xbsn.bot)={held == 1 ? vcm : 0} v(xres1.xbsn.ctl)={held == 1 ? vcm : vdd}
+
+* nodes left floating by the held switches: pair b and the summer's top plates
+.nodeset v(xres1.bp1)={vcm} v(xres1.bb1)={vcm} v(xres1.bp2)={vcm} v(xres1.bb2)={vcm}
+.nodeset v(xres2.bp1)={vcm} v(xres2.bb1)={vcm} v(xres2.bp2)={vcm} v(xres2.bb2)={vcm}
+.nodeset v(qp)={vrefp} v(qn)={vrefp}
+
+* no gmin stepping
+* Gmin stepping fails at ss_cold with the p2 switches held, with either solver.
+* Source stepping alone reaches the point that it reached after that failure.
+.option gminsteps=0

@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from budget import CP1, capacitors_from_netlists, feedback_factors, picofarads, value
-from noisefold import inband_power, refer_to_input, sampling_ktc
+from noisefold import contributors, device_densities, inband_power, read_raw, refer_to_input, sampling_ktc
 
 ROOT = Path(__file__).resolve().parents[1]
+CONTRIBUTORS = 12
 BLOCKS = ["gates", "pair_switches", "resonator1", "resonator2", "summer", "bias_split"]
 
 DECK = """resonator1 noise with the integrating-phase switches held
@@ -23,11 +24,20 @@ DECK = """resonator1 noise with the integrating-phase switches held
 vvdd vdd 0 {{vdd}}
 .include "{root}/benches/held_phase.spice"
 .control
+op
+let op_sum_cm_mv = 500*(v(xres1.sp) + v(xres1.sn))
+let op_out_cm_mv = 500*(v(y1p) + v(y1n))
+let op_out_dm_mv = 1000*(v(y1p) - v(y1n))
+echo "op_sum_cm_mv = $&op_sum_cm_mv"
+echo "op_out_cm_mv = $&op_out_cm_mv"
+echo "op_out_dm_mv = $&op_out_dm_mv"
 alter @vrp[acmag] = 1
-noise v(y1p,y1n) vrp dec 20 100 50meg
+noise v(y1p,y1n) vrp dec 20 100 50meg 1
 setplot noise1
 let psd = onoise_spectrum * onoise_spectrum
 wrdata {folder}/onoise.txt psd
+set filetype=ascii
+write {folder}/noise.raw
 .endc
 .end
 """
@@ -45,6 +55,11 @@ def main():
     if done.returncode != 0 or not psd_file.exists():
         sys.exit(f"noise_bench: ngspice failed, see {folder / 'noise.log'}")
 
+    # a transient or failed stepping point depends on the solver, so it voids the run
+    for line in done.stdout.splitlines() + done.stderr.splitlines():
+        if "transient op" in line.lower() or "stepping failed" in line.lower():
+            sys.exit(f"noise_bench: no plain operating point ({line.strip()}), see {folder / 'noise.log'}")
+
     data = np.loadtxt(psd_file, ndmin=2)
     if data.shape[1] != 2 or not np.all(np.isfinite(data)):
         sys.exit(f"noise_bench: {psd_file} is not two finite columns")
@@ -53,13 +68,31 @@ def main():
     caps = capacitors_from_netlists([ROOT / "blocks/resonator1.spice", ROOT / "blocks/resonator2.spice",
                                      ROOT / "blocks/summer.spice"])
     beta, _ = feedback_factors(caps, corner)
-    ota = inband_power(data[:, 0], refer_to_input(data[:, 1], beta, CP1 * 1e-12, value(caps, "cs1", corner) * 1e-12))
+    cs1 = value(caps, "cs1", corner) * 1e-12
+    ota = inband_power(data[:, 0], refer_to_input(data[:, 1], beta, CP1 * 1e-12, cs1))
     ktc = sampling_ktc(min(picofarads(cap, corner) for cap in caps["cs1"].values()) * 1e-12,
                        float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+    for line in done.stdout.splitlines():
+        if line.startswith("op_"):
+            print(line)
     print("the figures below are an estimate: .noise of the held integrating phase, folded, plus kT/C")
     print(f"ota_noise_uvrms = {np.sqrt(ota) * 1e6:.3f}")
     print(f"ktc_noise_uvrms = {np.sqrt(ktc) * 1e6:.3f}")
     print(f"input_noise_uvrms = {np.sqrt(ota + ktc) * 1e6:.3f}")
+
+    names, values = read_raw(folder / "noise.raw")
+    freq = values[:, names.index("frequency")]
+    ranked = contributors(freq, device_densities(names, values),
+                          lambda psd: refer_to_input(psd, beta, CP1 * 1e-12, cs1))
+    flicker = dict(contributors(freq, device_densities(names, values, "onoise_", "_flicker"),
+                                lambda psd: refer_to_input(psd, beta, CP1 * 1e-12, cs1)))
+    print(f"largest in-band contributors, input-referred, {os.environ.get('SIGNOFF_CORNER', '')}")
+    print(f"  {'device':<48}{'uVrms':>8}{'share':>8}{'flicker':>9}")
+    for device, power in ranked[:CONTRIBUTORS]:
+        print(f"  {device:<48}{np.sqrt(power) * 1e6:8.3f}{100 * power / ota:7.1f}%{100 * flicker.get(device, 0) / power:8.1f}%")
+
+    # the listing must account for the whole folded spectrum
+    print(f"contributor_sum_uvrms = {np.sqrt(sum(power for _, power in ranked)) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -35,6 +36,47 @@ def refer_to_input(psd_out, beta, cp, cs):
 def sampling_ktc(cs, temperature, osr=OSR):
     """In-band differential kT/C power of the sampling phase in V^2."""
     return 2 * BOLTZMANN * temperature / (cs * osr)
+
+
+def read_raw(path):
+    """Vector names and a (points, vectors) array from an ASCII rawfile of one real plot."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        numbers = " ".join(lines[lines.index("Values:") + 1:]).split()
+        values = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise ValueError(f"{path}: not an ASCII rawfile of one real plot ({error})")
+    return names, values
+
+
+def device_densities(names, values, prefix="onoise_", generator=""):
+    """Output noise density of each device in V/sqrt(Hz) from a .noise run with a summary.
+
+    ngspice writes onoise_DEVICE and, for a device with several generators, also
+    onoise_DEVICE_GENERATOR. A vector is taken as a generator where a shorter
+    vector names its device. Without a generator suffix the device totals are
+    returned, with one (such as "_flicker") that generator of each device.
+    """
+    columns = {name[len(prefix):]: k for k, name in enumerate(names)
+               if name.startswith(prefix) and name != prefix + "spectrum"}
+    devices = {}
+    for name, k in columns.items():
+        parts = name.split("_")
+        if not any("_".join(parts[:cut]) in columns for cut in range(1, len(parts))):
+            column = columns.get(name + generator) if generator else k
+            if column is not None:
+                devices[name] = values[:, column]
+    return devices
+
+
+def contributors(freq, densities, scale):
+    """In-band power of each device after scale(psd), largest first, as (device, V^2) pairs."""
+    powers = {device: inband_power(freq, scale(np.asarray(density) ** 2)) for device, density in densities.items()}
+    return sorted(powers.items(), key=lambda item: item[1], reverse=True)
 
 
 def read_psd(path):

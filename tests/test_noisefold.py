@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from noisefold import fold, inband_power, refer_to_input, sampling_ktc
+from noisefold import contributors, device_densities, fold, inband_power, read_raw, refer_to_input, sampling_ktc
 
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "noisefold.py"
 FS = 400e3
@@ -69,3 +69,37 @@ def test_command_line_rejects_a_bad_file(tmp_path):
                              "--cs", "1e-12", "--temperature", "300"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "noisefold:" in result.stderr
+
+
+def write_raw(path, names, rows):
+    lines = ["Title: noise", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for index, row in enumerate(rows):
+        lines.append(f" {index}\t{row[0]:.9e}")
+        lines += [f"\t{value:.9e}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_contributors_keep_device_totals_and_their_sum(tmp_path):
+    freq = np.geomspace(1e3, 50e6, 801)
+    load, pair = np.sqrt(3 * S0) * np.ones_like(freq), np.sqrt(S0) * np.ones_like(freq)
+    names = ["frequency", "onoise_spectrum", "onoise_n.x.xm5.nsg13_lv_pmos", "onoise_n.x.xm5.nsg13_lv_pmos_flicker",
+             "onoise_n.x.xm5.nsg13_lv_pmos_idid", "onoise_n.x.xm1.nsg13_lv_nmos", "onoise_rz"]
+    rows = np.column_stack([freq, 2 * pair, load, np.sqrt(2 * S0) * np.ones_like(freq), pair, pair, 0 * freq])
+    write_raw(tmp_path / "noise.raw", names, rows)
+
+    read, values = read_raw(tmp_path / "noise.raw")
+    assert read == names
+    densities = device_densities(read, values)
+    assert sorted(densities) == ["n.x.xm1.nsg13_lv_nmos", "n.x.xm5.nsg13_lv_pmos", "rz"]
+
+    ranked = contributors(freq, densities, lambda psd: refer_to_input(psd, 0.5, 0, 1))
+    assert [device for device, _ in ranked] == ["n.x.xm5.nsg13_lv_pmos", "n.x.xm1.nsg13_lv_nmos", "rz"]
+    assert ranked[0][1] == pytest.approx(3 * ranked[1][1], rel=1e-9)
+    total = inband_power(freq, refer_to_input(values[:, 1] ** 2, 0.5, 0, 1))
+    assert sum(power for _, power in ranked) == pytest.approx(total, rel=1e-6)
+
+    flicker = dict(contributors(freq, device_densities(read, values, generator="_flicker"), lambda psd: psd))
+    assert list(flicker) == ["n.x.xm5.nsg13_lv_pmos"]
