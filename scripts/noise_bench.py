@@ -69,7 +69,11 @@ def main():
                                      ROOT / "blocks/summer.spice"])
     beta, _ = feedback_factors(caps, corner)
     cs1 = value(caps, "cs1", corner) * 1e-12
-    ota = inband_power(data[:, 0], refer_to_input(data[:, 1], beta, CP1 * 1e-12, cs1))
+
+    def refer(psd):
+        return refer_to_input(psd, beta, CP1 * 1e-12, cs1)
+
+    ota = inband_power(data[:, 0], refer(data[:, 1]))
     ktc = sampling_ktc(min(picofarads(cap, corner) for cap in caps["cs1"].values()) * 1e-12,
                        float(os.environ["SIGNOFF_TEMP"]) + 273.15)
     for line in done.stdout.splitlines():
@@ -82,10 +86,8 @@ def main():
 
     names, values = read_raw(folder / "noise.raw")
     freq = values[:, names.index("frequency")]
-    ranked = contributors(freq, device_densities(names, values),
-                          lambda psd: refer_to_input(psd, beta, CP1 * 1e-12, cs1))
-    flicker = dict(contributors(freq, device_densities(names, values, "onoise_", "_flicker"),
-                                lambda psd: refer_to_input(psd, beta, CP1 * 1e-12, cs1)))
+    ranked = contributors(freq, device_densities(names, values), refer)
+    flicker = dict(contributors(freq, device_densities(names, values, generator="_flicker"), refer))
     print(f"largest in-band contributors, input-referred, {os.environ.get('SIGNOFF_CORNER', '')}")
     print(f"  {'device':<48}{'uVrms':>8}{'share':>8}{'flicker':>9}")
     for device, power in ranked[:CONTRIBUTORS]:
