@@ -14,8 +14,19 @@ modulator from power-up with a -6 dBFS carrier at fs/4
 .param tstop=401u
 .param tmeasure=80u
 
-* supply, references and bias ramp up in 1 us while the clock runs
-vvdd vdd 0 pwl(0 0 1u {vdd})
+* Supply, references and bias ramp up in 1 us while the clock runs. The supply
+* ramp has a corner every 20 ns, which holds the step there, because steps of
+* 60 to 90 ns across the ramp ended in a diverged Newton iterate.
+vvdd vdd 0 pwl(0 0 20n {vdd*0.02} 40n {vdd*0.04} 60n {vdd*0.06} 80n {vdd*0.08} 100n
++ {vdd*0.10} 120n {vdd*0.12} 140n {vdd*0.14} 160n {vdd*0.16} 180n {vdd*0.18} 200n
++ {vdd*0.20} 220n {vdd*0.22} 240n {vdd*0.24} 260n {vdd*0.26} 280n {vdd*0.28} 300n
++ {vdd*0.30} 320n {vdd*0.32} 340n {vdd*0.34} 360n {vdd*0.36} 380n {vdd*0.38} 400n
++ {vdd*0.40} 420n {vdd*0.42} 440n {vdd*0.44} 460n {vdd*0.46} 480n {vdd*0.48} 500n
++ {vdd*0.50} 520n {vdd*0.52} 540n {vdd*0.54} 560n {vdd*0.56} 580n {vdd*0.58} 600n
++ {vdd*0.60} 620n {vdd*0.62} 640n {vdd*0.64} 660n {vdd*0.66} 680n {vdd*0.68} 700n
++ {vdd*0.70} 720n {vdd*0.72} 740n {vdd*0.74} 760n {vdd*0.76} 780n {vdd*0.78} 800n
++ {vdd*0.80} 820n {vdd*0.82} 840n {vdd*0.84} 860n {vdd*0.86} 880n {vdd*0.88} 900n
++ {vdd*0.90} 920n {vdd*0.92} 940n {vdd*0.94} 960n {vdd*0.96} 980n {vdd*0.98} 1u {vdd})
 vrp vrp_src 0 pwl(0 0 1u {vrefp})
 vrn vrn_src 0 pwl(0 0 1u {vrefn})
 vcm vcm_src 0 pwl(0 0 1u {vcm})
