@@ -22,17 +22,19 @@ vinn inn_src 0 pwl(0 0 1u {vcm})
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 
-* 0.2 V differential during the p1 of period 8 only, a packet of 0.12 V
+* 0.2 V differential during the p1 of period 7 only, a packet of 0.12 V
 .param packet=0.2
-vxp x1p_src 0 pwl(0 0 1u {vcm} 20.02u {vcm} 20.022u {vcm + packet / 2} 21.3u {vcm + packet / 2} 21.302u {vcm})
-vxn x1n_src 0 pwl(0 0 1u {vcm} 20.02u {vcm} 20.022u {vcm - packet / 2} 21.3u {vcm - packet / 2} 21.302u {vcm})
+vxp x1p_src 0 pwl(0 0 1u {vcm} 17.52u {vcm} 17.522u {vcm + packet / 2} 18.8u {vcm + packet / 2} 18.802u {vcm})
+vxn x1n_src 0 pwl(0 0 1u {vcm} 17.52u {vcm} 17.522u {vcm - packet / 2} 18.8u {vcm - packet / 2} 18.802u {vcm})
 rxp x1p_src x1p 1k
 rxn x1n_src x1n 1k
 
 .save v(y2p) v(y2n)
 
+* y2 is read 5 ns before the clock edge that ends p1e, one row per period, so the
+* packet first returns in row 9
 .control
-tran 2.5u 65.1u 0 10n
+tran 2.5u 66.265u 1.265u 10n
 linearize v(y2p) v(y2n)
 let y2 = v(y2p) - v(y2n)
 wrdata ring.txt y2
