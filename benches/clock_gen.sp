@@ -1,8 +1,5 @@
 clock generator phases, strobe and pair selects
 
-* the long inverter chains defeat the operating point at ss_cold without a shunt on every node
-.option rshunt=1e9
-
 vsup vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 1.245u 2.5u)
 rclk clk_src clk 50
@@ -76,5 +73,18 @@ print select_before_p1_ns
 print select_sum_max
 print select_sum_min
 print supply_ua
+
+* node transitions of every gate output in one period
+let points = length(time)
+let last = points - 1
+let before = points - 2
+let in_period = (time[1,$&last] ge 5u) * (time[1,$&last] lt 7.5u)
+let gate_transitions = 0
+foreach node p1 p1e p2 p2e p2b strobe as bs ax bx xdut.s xdut.n1 xdut.a2 xdut.x2 xdut.n2 xdut.window xdut.m0 xdut.m0b xdut.m1 xdut.m1b xdut.q0 xdut.q0b xdut.q1 xdut.q1b
+  let level = v($node) gt mid
+  let change = abs(level[1,$&last] - level[0,$&before]) * in_period
+  let gate_transitions = gate_transitions + mean(change) * length(change)
+end
+print gate_transitions
 .endc
 .end

@@ -1,8 +1,5 @@
 pair select sequence from each start state of the counter
 
-* the long inverter chains defeat the operating point at ss_cold without a shunt on every node
-.option rshunt=1e9
-
 vsup vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 1.245u 2.5u)
 

@@ -1,146 +1,109 @@
 .subckt clock_gen vdd vss clk p1 p1e p2 p2e p2b as bs ax bx strobe
 
-* clock input
-xi1 clk clkn vdd vss clock_gen_inv
-xi2 clkn clki vdd vss clock_gen_inv
+* p1 enable, clk high and p2 off
+xm1 s clk s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm2 s1 p2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm3 s clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm4 s p2b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* cross-coupled non-overlap, early phases
-xn1 clkn p2fb p1e_raw vdd vss clock_gen_nor2
-xn2 clki p1fb p2e_raw vdd vss clock_gen_nor2
+* gap before p1e rises. The pmos recharges a1 as soon as clk falls, so that
+* p1e falls without the delay.
+xr1 s a1 vss rppd w=0.5u l=84u
+xc1 a1 vss cap_cmim w=14u l=14u
+xm5 a1 clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* p1 falls about 15 ns after p1e, strobe tap at about half of it
-xd1a p1e_raw d1a vdd vss clock_gen_slow
-xd1b d1a d1b vdd vss clock_gen_slow
-xd1c d1b d1c vdd vss clock_gen_slow
-xd1d d1c d1d vdd vss clock_gen_slow
-xd1e d1d d1e vdd vss clock_gen_slow
-xd1f d1e d1f vdd vss clock_gen_slow
-xd1g d1f d1g vdd vss clock_gen_slow
-xd1h d1g d1h vdd vss clock_gen_slow
-xn3 p1e_raw d1h p1_late_n vdd vss clock_gen_nor2
-xi3 p1_late_n p1_late vdd vss clock_gen_inv
+* p1e
+xm6 p1e a1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm7 p1e a1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* p2 falls about 15 ns after p2e
-xd2a p2e_raw d2a vdd vss clock_gen_slow
-xd2b d2a d2b vdd vss clock_gen_slow
-xd2c d2b d2c vdd vss clock_gen_slow
-xd2d d2c d2d vdd vss clock_gen_slow
-xd2e d2d d2e vdd vss clock_gen_slow
-xd2f d2e d2f vdd vss clock_gen_slow
-xd2g d2f d2g vdd vss clock_gen_slow
-xd2h d2g d2h vdd vss clock_gen_slow
-xn4 p2e_raw d2h p2_late_n vdd vss clock_gen_nor2
-xi4 p2_late_n p2_late vdd vss clock_gen_inv
+* p1 falls after p1e by the slow rise of n1, and rises a few ns after p1e, so
+* that the new pair select is on first
+xm8 n1d p1e vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm9 n1u p1e vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr2 n1u n1 vss rppd w=0.5u l=96u
+xr3 n1 n1d vss rppd w=0.5u l=41u
+xc2 n1 vss cap_cmim w=14u l=14u
 
-* non-overlap gaps of about 13 ns
-xg1a p1_late g1a vdd vss clock_gen_slow
-xg1b g1a g1b vdd vss clock_gen_slow
-xg1c g1b g1c vdd vss clock_gen_slow
-xg1d g1c g1d vdd vss clock_gen_slow
-xg1e g1d g1e vdd vss clock_gen_slow
-xg1f g1e g1f vdd vss clock_gen_slow
-xg1g g1f g1g vdd vss clock_gen_slow
-xg1h g1g p1fb vdd vss clock_gen_slow
-xg2a p2_late g2a vdd vss clock_gen_slow
-xg2b g2a g2b vdd vss clock_gen_slow
-xg2c g2b g2c vdd vss clock_gen_slow
-xg2d g2c g2d vdd vss clock_gen_slow
-xg2e g2d g2e vdd vss clock_gen_slow
-xg2f g2e g2f vdd vss clock_gen_slow
-xg2g g2f g2g vdd vss clock_gen_slow
-xg2h g2g p2fb vdd vss clock_gen_slow
+* p1 and strobe
+xm10 p1 n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm11 p1 n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm12 strobe p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm13 strobe p1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* output drivers
-xo1 p1e_raw o1 vdd vss clock_gen_inv
-xo2 o1 p1e vdd vss clock_gen_inv4
-xo3 p1_late o3 vdd vss clock_gen_inv
-xo4 o3 p1 vdd vss clock_gen_inv4
-xo5 p2e_raw o5 vdd vss clock_gen_inv
-xo6 o5 p2e vdd vss clock_gen_inv4
-xo7 p2_late o7 vdd vss clock_gen_inv
-xo8 o7 p2 vdd vss clock_gen_inv4
-xo9 p2_late p2b vdd vss clock_gen_inv4
+* gap before p2e rises, clk low and p1 off
+xm14 a2 clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm15 a2 p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm16 a2p clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm17 a2u p1 a2p vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr4 a2u a2 vss rppd w=0.5u l=117u
+xc3 a2 vss cap_cmim w=14u l=14u
 
-* strobe from the end of p1e until the next p1e
-xn5 p1e_raw d1d strobe_raw vdd vss clock_gen_nor2
-xo10 strobe_raw o10 vdd vss clock_gen_inv
-xo11 o10 strobe vdd vss clock_gen_inv4
+* p2e, through a plain inverter so that the gap ends at mid supply
+xm18 x2 a2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm19 x2 a2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm20 p2e x2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm21 p2e x2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* boundary window inside the gap after p2 falls, between two taps of its gap delay
-xn6 g2b g2e window vdd vss clock_gen_nor2
-xi5 window window_n vdd vss clock_gen_inv
-xi6 window_n boundary vdd vss clock_gen_inv
+* p2 falls after p2e by the slow rise of n2
+xm22 n2 p2e vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm23 n2u p2e vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr5 n2u n2 vss rppd w=0.5u l=96u
+xc4 n2 vss cap_cmim w=14u l=14u
 
-* twisted-ring pair counter, advanced on the start of the boundary window
-xf0 q1n boundary q0 q0n vdd vss clock_gen_dff
-xf1 q0 boundary q1 q1n vdd vss clock_gen_dff
+* p2 and p2b
+xm24 p2 n2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm25 p2 n2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm26 p2b p2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm27 p2b p2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* pair select decode, held low in the boundary window
-xs1 boundary q1 q0 sa vdd vss clock_gen_nor3
-xs2 boundary q1 q0n sb vdd vss clock_gen_nor3
-xs3 boundary q1n q0n sc vdd vss clock_gen_nor3
-xs4 boundary q1n q0 sd vdd vss clock_gen_nor3
-xs5 sa sa_n vdd vss clock_gen_inv
-xs6 sa_n as vdd vss clock_gen_inv4
-xs7 sb sb_n vdd vss clock_gen_inv
-xs8 sb_n bs vdd vss clock_gen_inv4
-xs9 sc sc_n vdd vss clock_gen_inv
-xs10 sc_n ax vdd vss clock_gen_inv4
-xs11 sd sd_n vdd vss clock_gen_inv
-xs12 sd_n bx vdd vss clock_gen_inv4
+* Boundary window, from a few ns after p2 falls until p1e rises. Its slow
+* rise lets p2 finish falling before the selects drop.
+xm28 window s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm29 window p1e vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm30 wp s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm31 wu p1e wp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xr6 wu window vss rppd w=0.5u l=46u
+xc5 window vss cap_cmim w=10u l=10u
+
+* two-bit twisted-ring counter, masters on p2, slaves in the window
+xl1 p2 q1b q1 m0 m0b vdd vss clock_gen_latch
+xl2 p2 q0 q0b m1 m1b vdd vss clock_gen_latch
+xl3 window m0 m0b q0 q0b vdd vss clock_gen_latch
+xl4 window m1 m1b q1 q1b vdd vss clock_gen_latch
+
+* select decode, (q1 q0) = 00 as, 01 bs, 11 ax, 10 bx, all off in the window
+xm32 t window vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm33 u0 q1 t vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm34 u1 q1b t vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm35 as q0 u0 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm36 bs q0b u0 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm37 ax q0b u1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm38 bx q0 u1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm39 as window vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm40 as q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm41 as q0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm42 bs window vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm43 bs q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm44 bs q0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm45 ax window vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm46 ax q1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm47 ax q0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm48 bx window vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm49 bx q1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm50 bx q0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends
 
-.subckt clock_gen_inv a y vdd vss
-xm1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2 y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends
-
-.subckt clock_gen_inv4 a y vdd vss
-xm1 y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm2 y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-.ends
-
-* delay stage, long channels for about 1.6 ns at tt
-.subckt clock_gen_slow a y vdd vss
-xm1 y a vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm2 y a vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-.ends
-
-.subckt clock_gen_nor2 a b y vdd vss
-xm1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm3 n1 a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm4 y b n1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-.ends
-
-.subckt clock_gen_nor3 a b c y vdd vss
-xm1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm3 y c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm4 n1 a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm5 n2 b n1 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm6 y c n2 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-.ends
-
-* static master-slave flip-flop, rising edge
-.subckt clock_gen_dff d ck q qn vdd vss
-xc1 ck ckn vdd vss clock_gen_inv
-xc2 ckn ckp vdd vss clock_gen_inv
-
-* master, open while ck is low
-xm1 d ckn m1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2 d ckp m1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xi1 m1 m2 vdd vss clock_gen_inv
-xi2 m2 m3 vdd vss clock_gen_inv
-xm3 m3 ckp m1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm4 m3 ckn m1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* slave, open while ck is high
-xm5 m2 ckp s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm6 m2 ckn s1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xi3 s1 q vdd vss clock_gen_inv
-xi4 q qn vdd vss clock_gen_inv
-xm7 qn ckn s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm8 qn ckp s1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Static latch written through nmos while ck is high, q follows d. The write
+* stack must overcome the weak pmos only when ck is well above threshold, so a
+* slave flips after the decode has already pulled the selects down. The pmos
+* are uneven so that the operating point never rests on the balanced state.
+.subckt clock_gen_latch ck d db q qb vdd vss
+xm1 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm2 q qb vdd vdd sg13_lv_pmos w=0.36u l=0.13u ng=1 as=0.122p ad=0.122p ps=1.4u pd=1.4u
+xm3 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm4 qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm5 qb d foot vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xm6 q db foot vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xm7 foot ck vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 .ends
