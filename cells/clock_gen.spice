@@ -6,9 +6,11 @@ xm2 s1 p2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 xm3 s clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm4 s p2b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* gap before p1e rises. The pmos recharges a1 as soon as clk falls, so that
-* p1e falls without the delay.
-xr1 s a1 vss rppd w=0.5u l=84u
+* Gap before p1e rises. The pmos recharges a1 as soon as clk falls, so that
+* p1e falls without the delay. Every rppd body sits on its own end (an nwell
+* island under the poly), because with the bodies on vss the clock tree run
+* stopped with a timestep too small on a quiet ramp.
+xr1 s a1 a1 rppd w=0.5u l=84u
 xc1 a1 vss cap_cmim w=14u l=14u
 xm5 a1 clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -20,8 +22,8 @@ xm7 p1e a1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * that the new pair select is on first
 xm8 n1d p1e vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm9 n1u p1e vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr2 n1u n1 vss rppd w=0.5u l=96u
-xr3 n1 n1d vss rppd w=0.5u l=41u
+xr2 n1u n1 n1 rppd w=0.5u l=96u
+xr3 n1 n1d n1d rppd w=0.5u l=41u
 xc2 n1 vss cap_cmim w=14u l=14u
 
 * p1 and strobe
@@ -35,7 +37,7 @@ xm14 a2 clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xm15 a2 p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm16 a2p clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm17 a2u p1 a2p vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr4 a2u a2 vss rppd w=0.5u l=117u
+xr4 a2u a2 a2 rppd w=0.5u l=117u
 xc3 a2 vss cap_cmim w=14u l=14u
 
 * p2e, through a plain inverter so that the gap ends at mid supply
@@ -47,7 +49,7 @@ xm21 p2e x2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * p2 falls after p2e by the slow rise of n2
 xm22 n2 p2e vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm23 n2u p2e vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr5 n2u n2 vss rppd w=0.5u l=96u
+xr5 n2u n2 n2 rppd w=0.5u l=96u
 xc4 n2 vss cap_cmim w=14u l=14u
 
 * p2 and p2b
@@ -62,7 +64,7 @@ xm28 window s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xm29 window p1e vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm30 wp s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm31 wu p1e wp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xr6 wu window vss rppd w=0.5u l=46u
+xr6 wu window window rppd w=0.5u l=46u
 xc5 window vss cap_cmim w=10u l=10u
 
 * two-bit twisted-ring counter, masters on p2, slaves in the window
