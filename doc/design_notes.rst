@@ -75,48 +75,62 @@ Narrower loads made the load gate faster, but their higher VDSAT cut ota1's gain
 at ss_hot to 52 dB. The full-width loads were kept, at the cost of a slower
 large-signal common-mode recovery (about 8 us from a latched start at tt).
 
-Transient stalls on clock edges (open)
---------------------------------------
+Whole-modulator stops in ngspice (open)
+---------------------------------------
 
-The whole-modulator transient does not finish. ngspice stops with "timestep too
-small" a few nanoseconds after a clock edge, with the step down to about
-1e-20 s, so Newton iteration fails at any step. The node it names changes from
-run to run (vrefp, vcm, the clock generator's clkn, p1e_raw or g2b). The stop
-moves with any change to the netlist or the options, and no setting found so
-far removes it:
+The whole-modulator transient stops with "timestep too small" a few tens of
+microseconds into the run, with the step cut to about 1e-20 s and a 1 nF
+reference node (vrefp or vcm) named. With ``set ngdebug`` the stop prints
+"non-convergence, node vrefp is nan": a Newton iterate has become NaN, and every
+node with it. ngspice names the first node of its list, which is why a
+reference node was always named, and why the named node never pointed at the
+cause.
 
-* Gear (second and first order), trapezoidal integration, reltol 1e-3 and
-  1e-5, a larger gmin, ten times more iterations per time point, trtol = 1, the
-  KLU solver, a series resistance or a smaller value for the reference
-  capacitors, a clock squared up from a sine (no source breakpoints) and a
-  maximum step of 5, 10 or 20 ns all still stopped on a clock edge somewhere
-  in 400 us.
-* With a maximum step of 10 ns and 20 ns, 100 us at tt ran through once each,
-  and with 10 ns and the sparse solver the tt run reached 170 us, but the same
-  settings stopped at 35 us with KLU and at 45 us with a 5 ns step.
-* In the CI run with KLU the ff_hot run finished all 401 us (amplitude error
-  0.011 %), while tt, ss_cold and ss_hot stopped at 35, 65 and 319 us.
-* The clock tree alone (clock generator and eight boosters) ran 200 us without
-  a stop, and so did a resonator testbench whose DAC never switches.
+The kit's devices are OSDI models (PSP103 and r3_cmc), which ngspice evaluates
+at the previous Newton iterate, with no predictor and no voltage limiting. Once
+an iterate is NaN, every retry at a shorter step starts from it, so the step
+collapses whatever its size. Raising the iteration limit from 10 to 100 left
+every stop time unchanged (power-up runs at tt). The NaN itself comes from a
+diverged iterate: runs at reltol 1e-3 printed r3_cmc warnings of node voltages
+above 9.9e9 V on the resistors of ota2 before they stopped, and the PSP
+models of the kit enable gate, GIDL and impact-ionization currents, which
+overflow at such voltages.
 
-Each testbench now holds its step under 10 ns, starts its clock edges 20 ns
-after each multiple of the period, stops off a clock edge, solves with KLU
-(the noise testbench keeps the sparse solver, because KLU breaks .noise), and
-shunts every node with 10 GOhm (rshunt), which cleared the stops that came
-0.27 us into the supply ramp. The 0.8 V reconnection step runs in its own
-testbench, so that a stop there cannot void the settling row. The cause is not
-found, and the main-function rows stay open until it is.
+The stop depends on the step sequence, not on a state that no step can leave.
+The first cut paused at 35.0205 us and resumed with nothing changed ran through
+35.02 us to 36 us at tt, and the same runs with the sparse solver or other
+stop times ran past the stop of the KLU run.
 
+What was tried, each at the four corners over 60 us unless stated:
+
+* The new clock generator (78 transistors) alone: every corner still stopped,
+  at 18.8 to 36.3 us.
+* A supply ramp with a corner every 20 ns: the stops in the ramp at 0.25 to
+  0.40 us (reltol 1e-3) moved to the first clock edges after the ramp, 1.28 to
+  1.30 us, where the boosters of p1 and p1e fire with their top plates still
+  at 0.07 to 0.16 V. The ramp keeps its corners.
+* A start-up NMOS diode from vcm to each booster top plate, reltol 1e-3 with
+  a maximum step of 2 ns, or 1e-4 with 2 ns: stops at every corner.
+* Ideal resistors in place of every rppd of the OTAs and the clock generator,
+  or the cap_cmim series resistance removed: three of four corners stopped.
+* Every rppd body tied to its own end (as the clock generator now has): tt and
+  ff_hot reached 60 us, ss_cold stopped at 0.69 us and ss_hot at 56.3 us.
+
+No circuit change found so far removes the stop, and the amplitude rows stay
+open until one does.
 Resonator operating point with held switches
 --------------------------------------------
 
 With the switches held in one phase, the summing nodes of a resonator connect
 only to capacitors, so the operating point for the loop-gain and noise
-analyses is undefined and ngspice's gmin and source stepping fail. The
-top-plate switch of the other phase is held weakly on (gate at vcm + 0.25 V),
-which ties the summing nodes to vcm through megaohms, far below the loop
-crossover.
-
+analyses was undefined, and it was found only through ngspice's transient
+fallback, which gave 50.2 degrees of common-mode margin at ss_hot with KLU and
+67.0 degrees with the sparse solver. The held testbenches now put a noiseless
+100 MOhm resistor across each active feedback capacitor, which gives the OTA a
+DC loop with a pole far below the crossover. Gmin stepping still failed at
+ss_cold with p2 held, so the held testbenches skip it and reach the operating
+point by source stepping from nodesets on the OTA internal nodes, the bootstrap
+top plates, pair B and the summer's top plates.
 Resonators integrated with the wrong sign
 -----------------------------------------
 
@@ -179,7 +193,70 @@ sentinel value.
 Clock generator operating point at ss_cold
 ------------------------------------------
 
-The whole clock generator fails its operating point at ss_cold, although each
-gate converges alone. Its own testbenches set a 1 GOhm node shunt. The
-modulator and resonator testbenches power up from zero, so they need no
-operating point of the clock generator.
+The first clock generator failed its operating point at ss_cold without a
+1 GOhm node shunt. The present one converges by gmin stepping at every corner
+with the configuration's 10 GOhm shunt alone. Its counter latches settle at
+their balanced point in .op and resolve in the transient, and the start-state
+testbench sets them with .ic.
+
+Clock generator stop with rppd bodies on vss
+--------------------------------------------
+
+With every rppd body of the RC delays on vss, the clock tree alone stopped with
+"timestep too small" at 6.30 us at tt on a quiet ramp of a2, and at 1.30 us
+after a 5 % change to one MIM capacitor. With ideal resistors it ran 20 us, and
+with each body tied to its own end of the resistor it ran 20 us and 60 us. The
+bodies sit on their own ends, which assumes an n-well island under each
+resistor. That assumption has not been checked against the kit's layout rules.
+
+Mid gap of the clock generator at ss_cold
+-----------------------------------------
+
+When a2 drove the RC stage of n2 directly, the rppd in that stage's pull-up
+pulled the switching point toward the NMOS threshold, and the gap between p1
+and p2 grew from 14.1 ns at tt to 23.7 ns at ss_cold. A plain inverter between
+a2 and the RC stage brought it to 19.3 ns.
+
+New pair select on late
+-----------------------
+
+In the first version of the new clock generator p1 rose only two gate delays
+after p1e, so the new pair select was on only 1.35 ns before p1. An rppd of
+about 4 ns in the pull-down of n1 delays p1 and gives 3.2 ns.
+
+Common-mode margin of ota2
+--------------------------
+
+ota2 kept the 12/12 um PMOS mirror units that ota1 had lost, which put about
+10 pF on the load gate pl. Its pole sat near the 0.4 MHz common-mode crossover
+and left 40 degrees at ss_hot. Units of 4/8 um (pl) and 2/6 um (pb) give
+60.9 degrees, at the cost of 3.3 dB of DC gain at ss_hot.
+
+Headroom window of ota1
+-----------------------
+
+At a fixed input common mode of 0.6 V, the tail at ss_hot, the loads at ss_hot
+and the input device with its cascode at ff_hot compete for the same window. A
+longer second-stage NMOS (0.94/3.7 um) narrows its VGS spread between ss_hot and
+ff_hot from 137 to 79 mV and its mismatch from 21.5 to 7.2 mV sigma, and wider
+bias units lower the tail VDSAT. The cascode at tt and ff_hot and the tail at
+ss_hot stay below the 60 mV aim (52, 33 and 57 mV).
+
+Second-stage density against settling
+-------------------------------------
+
+With the second-stage NMOS of ota1 at 0.82, 0.86 and 0.94 um wide (3.7 um
+long), the 300 mV step settled at ss_hot in 872, about 785 and 557 ns, while
+the small-signal crossover stayed at 2.8 MHz. Miller resistors of 40 and
+60 kOhm gave 887 and 852 ns. The cause was not found, and the 0.94 um device
+was kept.
+
+Charge of the output-side pair switches
+---------------------------------------
+
+resonator2 lost 0.38 % of its stored value at every use, although ota2 had
+69 dB in the circuit. The pair that took over after a park picked up 0.36 % of
+the output, because the output-side switch, whose channel charge follows the
+output voltage, opened while the summing-side switch still conducted. The
+output-side gates now follow the select through about 200 kOhm of rppd, so the
+summing side opens first, and the loss is 0.11 % a use at tt.
