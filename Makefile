@@ -15,15 +15,22 @@ test: build
 	$(PYTHON) -m pytest -q
 
 # Design-review cases: the pair sequence of both resonators and of the clock
-# generator. A run that fails is a miss, which passes only while signoff/pending
+# generator, run at once. A run that fails is a miss, which passes only while signoff/pending
 # lists it as check_BENCH_CORNER; a listed miss that passes fails, so that its
 # row is removed.
 CHECKS := resonator1_ring:tt resonator2_ring:tt clock_gen_start:ss_cold clock_gen_start:ff_hot
 
 check: build
-	@status=0; for run in $(CHECKS); do \
+	@mkdir -p build/check; \
+	for run in $(CHECKS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  ( signoff sim $(CONFIG) $$bench --corner $$corner --out build/check/$$bench-$$corner \
+	      > build/check/$$bench-$$corner.log 2>&1; echo $$? > build/check/$$bench-$$corner.status ) & \
+	done; wait; \
+	status=0; for run in $(CHECKS); do \
 	  bench=$${run%%:*}; corner=$${run##*:}; key=check_$${bench}_$${corner}; \
-	  if signoff sim $(CONFIG) $$bench --corner $$corner --out build/check/$$bench-$$corner; then \
+	  cat build/check/$$bench-$$corner.log; \
+	  if [ "$$(cat build/check/$$bench-$$corner.status)" = 0 ]; then \
 	    if grep -q "^$$key " signoff/pending; then echo "check: $$key passes, remove its row from signoff/pending"; status=1; fi; \
 	  elif grep -q "^$$key " signoff/pending; then echo "check: $$key failed, a listed miss in signoff/pending"; \
 	  else echo "check: $$key failed"; status=1; fi; \

@@ -35,8 +35,10 @@ rbitb bitb_src bitb 1k
 .csparam packets={packets}
 
 .control
-* 300 mV step in the p2 of period 8
-tran 2.5u 25.1u 0 10n
+* 300 mV step in the p2 of period 8. The step is held under 1 ns, because
+* steps of 3 to 4 ns across the RC ramps of the clock generator ended in a
+* diverged Newton iterate at ss_hot and ff_hot.
+tran 2.5u 25.1u 0 1n
 let y1 = v(y1p) - v(y1n)
 meas tran t_transfer when v(xclocks.p2e)=0.5 rise=1 td=21u
 meas tran y_final find y1 at=22.45u

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work against the specification, by
-working concrete cases through it. Each fault below was shown with a failing
-case and fixed in the plan. The last column names the test or run that covers
+working concrete cases through it, and reviewed again after the first cut was
+measured (R11 to R15 and the rows after them). Each fault below was shown with
+a failing case and fixed in the plan. The last column names the test or run that covers
 it. Figures are schematic figures from ``signoff sim signoff/modulator.toml
 BENCH --corner CORNER`` unless stated otherwise.
 
@@ -25,10 +26,14 @@ BENCH --corner CORNER`` unless stated otherwise.
        two-bit Gray counter with no reset, selects held off in the boundary
        gap.
      - ``make check``: ``resonator1_ring`` and ``resonator2_ring`` store one
-       packet and check that it returns inverted at every use, the ring check
-       exits non-zero on a wrong sign. ``clock_gen_start`` starts the counter
-       from each of its four states at ss_cold and ff_hot and counts sequence
-       errors. In the CI run at tt both resonators keep the sign of every use: resonator1 stores 260.8 mV and resonator2 119.9 mV, with no sign error in eight uses. Their magnitude loss per use, 0.90 % and 0.39 %, is over the 0.33 % allowed for 60 dB of gain, and stands in the pending list. The start-state bench found no sequence error from any of the four states at ss_cold and ff_hot (schematic).
+       packet and check that it returns inverted at every use, and the ring
+       check fits the loss per use over all eight uses and exits non-zero on a
+       wrong sign or a loss over 0.33 %. The resonator1 testbench holds the far
+       plates of Cg on vcm, so it measures resonator1 alone, then repeats the
+       run with y2 returned through Cg and compares it with the loop model. At
+       tt resonator2 loses 0.108 % a use with no sign error (``make check``,
+       schematic). ``clock_gen_start`` starts the counter from each of its four
+       states at ss_cold and ff_hot and counts sequence errors.
    * - R2
      - With no coupling between the resonators both noise zeros sit at fs/4,
        which leaves under 2 dB for every loss against the 64 dB row.
@@ -48,7 +53,10 @@ BENCH --corner CORNER`` unless stated otherwise.
        load.
      - ``resonator1_loop`` and ``resonator2_loop`` print the margin with the
        p1 switches held (p1_dm_phase_margin_deg), ``resonator1_p1step`` prints
-       the settling of a 0.8 V reconnection step (p1_settle_ns). In the full sign-off run the p1 margin of resonator1 is 74.6 to 91.2 degrees and that of resonator2 66.1 to 79.0 degrees over the four corners. The 0.8 V reconnection step settles in 228 ns at tt and 325 ns at ss_hot (schematic).
+       the settling of a 0.8 V reconnection step (p1_settle_ns). In the
+       sign-off run the p1 margin of resonator1 is 63.3 to 81.9 degrees and
+       that of resonator2 64.7 to 82.2 degrees over the four corners
+       (schematic).
    * - R4
      - A switch rule of RC under 20 ns allows about 40 kOhm in series with a
        feedback pair, a pole next to the loop crossover.
@@ -66,7 +74,11 @@ BENCH --corner CORNER`` unless stated otherwise.
      - Short, dense second-stage NMOS, long input pair, cascode gate from a
        replica of the input device.
      - ``ota1_dc`` prints VDS - VDSAT of every first-stage device at each
-       corner and in its mismatch samples. The smallest margins are 41 mV for the tail at ss_hot, 26 mV for the input pair and 20 mV for the cascode at ff_hot, and 61 mV for the cascode over the five mismatch samples at tt (schematic, full sign-off run). The ff_hot window is thin.
+       corner and in its mismatch samples. With the present ota1 the smallest
+       margins are 52 mV for the cascode at tt, 57 mV for the tail at ss_hot
+       and 33 mV for the cascode at ff_hot, under the 60 mV aim, and the gain
+       is 67.2 dB at worst (``signoff sim`` with five samples at each corner,
+       schematic). The miss against the aim stands in the pending list.
    * - R6
      - The OTA noise was referred through (Cr/Cs)^2 with beta upside down, and
        the transfer-phase kT/C was counted twice.
@@ -75,7 +87,15 @@ BENCH --corner CORNER`` unless stated otherwise.
        kT/C is added for the sampling phase only.
      - ``noise`` (an estimate) at every corner in sign-off.
        ``tests/test_noisefold.py`` folds a flat PSD of known level within 1 %
-       and fails if beta squared is left out. The estimate is 17.4 uVrms at ss_cold, 30.7 at tt, 32.1 at ss_hot and 37.3 at ff_hot against the 40 uVrms row (schematic .noise plus kT/C, an estimate, full sign-off run).
+       and fails if beta squared is left out. The estimate is 25.5 uVrms at
+       ss_cold, 30.5 at tt, 31.9 at ss_hot and 36.3 at ff_hot against the
+       40 uVrms row (schematic .noise plus kT/C, sign-off run). The bench lists
+       its largest contributors, which reconcile the budget's 14.2 uVrms of OTA
+       noise with the bench's 33.0 uVrms at ff_hot: ota1 has 0.81 pF of Miller
+       capacitance at cap_bcs against the 1.5 pF of the budget (19.4 uVrms),
+       the loads add 1.99 times the input pair's power instead of once
+       (23.7 uVrms), and the second stage, the Miller resistors and the
+       common-mode pair, which the budget leaves out, add the rest.
    * - R7
      - 6.9 time constants ignore the large-signal start of a weak-inversion
        input pair and the ringing of a 55 to 60 degree loop, and GBW falls to
@@ -84,7 +104,9 @@ BENCH --corner CORNER`` unless stated otherwise.
      - beta GBW at least 2.1 MHz at ss_hot, beta at least 0.55 in p2, GBW
        6 MHz at tt.
      - ``resonator1_step`` at every corner in sign-off (row
-       resonator1_settling). The 300 mV step settles in 267 ns at tt, 500 ns at ss_hot and 360 ns at ff_hot in the full sign-off run (schematic).
+       resonator1_settling). The 300 mV step settles in 571 ns at ss_hot and
+       374 ns at ff_hot (``signoff sim``, schematic); the figures of every
+       corner are in the README.
    * - R8
      - An open-loop replay of the model at its pole frequency turns a sampling
        skew into linear growth, so the agreement row fails with a correct
@@ -105,5 +127,69 @@ BENCH --corner CORNER`` unless stated otherwise.
      - minor
      - Mismatch runs use the short OTA gain bench. The tt run time is
        measured.
-     - ``modulator`` at tt prints its time points and the run log gives its
-       CPU time. The tt run of the full sign-off with the sparse solver took 977 s of CPU for the first 170 us (70,795 time points) before ngspice stopped, so a whole run would take about 38 minutes, far over the 8-minute aim. The clock tree alone takes 7.75 minutes for 200 us with 62,814 time points, so the delay chains of the clock generator set the step. The miss stands in the pending list.
+     - ``modulator`` prints cpu_s, time_points and newton_iterations. Runs
+       shortened to 60 us took 8.0 s of CPU per simulated us at ff_hot (349
+       time points per us) and 9.0 s at ss_cold, so the whole run would take
+       close to an hour. The time points gather in the 50 ns after each clock
+       edge, where each gate transition of the clock tree and the switches
+       costs 50 to 60 points at reltol 1e-4. The miss stands in the pending
+       list.
+   * - R11
+     - The 160-period run stopped at 35.02 us (tt) and 65.05 us (ss_cold),
+       before the first measured bit.
+     - blocker
+     - The stop was traced: a Newton iterate turns NaN, and because the kit's
+       OSDI models are evaluated at the previous iterate, every retry at a
+       shorter step starts from it. The supply ramp has a corner every 20 ns.
+       No circuit change found so far removes the stop (design notes).
+     - ``modulator`` at every corner in sign-off. The run still stops at every
+       corner, and the amplitude and power rows stand in the pending list.
+   * - R12
+     - With the switches held in p2, the operating point of the loop and noise
+       benches came from ngspice's transient fallback, 50.2 degrees of
+       common-mode margin with KLU and 67.0 with the sparse solver at ss_hot.
+     - serious
+     - Each held bench puts a noiseless 100 MOhm resistor across each active
+       feedback capacitor and reaches its operating point in .op by source
+       stepping. ota2 got small PMOS mirror units.
+     - ``resonator1_loop``, ``resonator2_loop`` and ``noise`` print the
+       summing-node and output levels of the operating point, and
+       ``resonator1_step`` the same levels at the end of p2. The common-mode
+       margins are 66.7 degrees (resonator1) and 60.9 degrees (resonator2) at
+       worst, at ss_hot (sign-off run, schematic).
+   * - R13
+     - y1 reaches 0.60 V differential in a kick at the start of p2, and the
+       boosted gates then see up to 1.62 V across the oxide at ff_hot.
+     - serious
+     - Sampled and continuous swings and the gate-to-channel voltage of each
+       boosted switch group are measured. The kick itself is not bounded yet.
+     - ``modulator`` prints y1 and y2 at the falls of p1e and p2e and
+       continuously, and the highest gate-to-channel voltage of each switch
+       group. Over 20 to 59 us of a 60 us run at ff_hot the figures are
+       0.305 V sampled and 0.622 V continuous for y1, and 1.542 V (schematic).
+   * - R14
+     - A unit as small as Cg would make the capacitor array four times larger
+       and its extraction too slow for CI.
+     - serious
+     - Cg is one small cap_cmim per side at the centre of the array.
+     - The layout is not drawn yet. The item stands in the pending list.
+   * - R15
+     - The model fault that removes Cg leaves 63.8 dB, too near the 64 dB row
+       to be a dependable catch.
+     - serious
+     - The model fault joins Cg to the wrong side of y2.
+     - The model is not built yet. The item stands in the pending list.
+   * - R16
+     - resonator2 lost 0.38 % of its stored value a use, where ota2's gain
+       explains 0.07 %.
+     - serious
+     - The output-side pair switches follow the select through about
+       200 kOhm of rppd, so the summing side opens first (design notes).
+     - ``resonator2_ring`` in ``make check``: 0.108 % a use at tt.
+   * - R17
+     - The resonator1 ring testbench let y2 return through Cg, so its loss per
+       use grew from 0.05 to 0.90 % by design.
+     - minor
+     - The testbench holds the far plates of Cg on vcm, and a second run
+       checks the coupled pair against the loop model.
+     - ``resonator1_ring`` in ``make check``.

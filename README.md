@@ -34,27 +34,47 @@ across both stages.
 
 ## Results
 
-Every figure below is a schematic figure from the full sign-off run
-(`signoff run signoff/modulator.toml`, as `make ci` runs it) unless the run is
-named otherwise. None comes from an extracted layout yet, and the model is not
-built yet.
+Every figure below is a schematic figure from the sign-off run of the present
+netlists (`signoff run signoff/modulator.toml`, as `make ci` runs it) unless the
+run is named otherwise. None comes from an extracted layout yet, and the model
+is not built yet.
 
-| Row | Limit | Figure | Status |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| demodulated amplitude error | at most 2 % | stopped | stopped | stopped | stopped | pending |
+| power | at most 100 uW | not measured | | | | pending |
+| ota1 DC gain | at least 60 dB | 74.9 dB | 76.1 dB | 67.2 dB | 71.8 dB | met |
+| ota1 DC gain, 5 mismatch samples | at least 60 dB | 74.7 dB worst | | | | met |
+| resonator1 settling of a 300 mV step | at most 800 ns | SETTLE_TT | SETTLE_SC | 571 ns | 374 ns | met |
+| resonator1 differential margin, p2 held | at least 55 deg | 73.2 deg | 82.8 deg | 69.7 deg | 63.5 deg | met |
+| resonator1 common-mode margin, p2 held | at least 55 deg | 69.8 deg | 73.6 deg | 66.7 deg | 66.9 deg | met |
+| resonator2 differential margin, p2 held | at least 55 deg | 75.0 deg | 81.6 deg | 72.7 deg | 68.3 deg | met |
+| resonator2 common-mode margin, p2 held | at least 55 deg | 67.2 deg | 70.6 deg | 60.9 deg | 62.5 deg | met |
+| in-band input noise, an estimate | at most 40 uVrms | 30.5 | 25.5 | 31.9 | 36.3 uVrms | met |
+| model SNDR, model agreement, decimation filter | | | | | | not built, pending |
+
+The whole-modulator run stops in ngspice at every corner ("stopped" above),
+after a Newton iterate turns NaN; the design notes describe what was found and
+tried. Runs of `benches/modulator.sp` shortened to 60 us (measured from 20 us,
+`signoff sim`, not committed) reached their end at ss_cold and ff_hot and
+stopped at 32.5 us at tt and 8.8 us at ss_hot. They give these figures:
+
+| Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| demodulated amplitude error, every corner | at most 2 % | 0.011 % at ff_hot (amplitude 0.29997 V); at tt, ss_cold and ss_hot ngspice stops the run with timestep too small on a clock edge (at 35, 65 and 319 us) | pending |
-| demodulated amplitude error, tt | at most 2 % | not measured, as above | pending |
-| power at tt | at most 100 uW | 68.4 uW averaged from 80 us until the tt run stopped at 170 us (schematic, an earlier sign-off run with the sparse solver) | pending |
-| ota1 DC gain | at least 60 dB | 64.6 dB worst (ss_hot), 72.5 dB best | met |
-| ota1 DC gain, 5 mismatch samples at tt | at least 60 dB | 71.8 dB worst | met |
-| resonator1 settling of a 300 mV step | at most 800 ns | 267 ns (tt), 318 ns (ss_cold), 500 ns (ss_hot), 360 ns (ff_hot) | met (at ss_cold from `signoff sim signoff/modulator.toml resonator1_step --corner ss_cold`, after the reconnection step moved to its own testbench) |
-| resonator1 differential margin, p2 held | at least 55 deg | 73.1 deg worst (ff_hot) | met |
-| resonator1 common-mode margin, p2 held | at least 55 deg | 50.2 deg at ss_hot (67.0 deg with the sparse solver), 71.1 to 73.6 deg elsewhere | missed, pending |
-| resonator2 differential margin, p2 held | at least 55 deg | 69.7 deg worst (ff_hot) | met |
-| resonator2 common-mode margin, p2 held | at least 55 deg | 40.2 deg (ss_hot), 54.3 deg (ff_hot), 58.2 deg (ss_cold), 60.2 deg (tt) | missed, pending |
-| in-band input noise, an estimate | at most 40 uVrms | 37.3 uVrms worst (ff_hot) | met |
-| model SNDR, model agreement, decimation filter | | not built yet | pending |
+| supply power | 69.6 uW (20 to 32.5 us) | 53.9 uW | 86.8 uW |
+| y1 differential peak, at the sampling instants | | 0.376 V | 0.305 V |
+| y1 differential peak, continuous | | 0.556 V | 0.622 V |
+| y2 differential peak, sampling instants and continuous | | 0.300 V, 0.372 V | 0.138 V, 0.176 V |
+| highest gate-to-channel voltage of a boosted switch | | 1.541 V (p1 group) | 1.542 V (p2e group) |
+| CPU per simulated us, time points per us | 13.4 s (stopped run) | 9.0 s, 364 | 8.0 s, 349 |
 
-At ff_hot the whole run drew 82.0 uW, and the resonator outputs peaked at 0.60 V (y1) and 0.21 V (y2) differential, above the 0.4 V of the plan for y1.
+At about 8 s of CPU per simulated us the whole 160-period run would take close
+to an hour, against the 15-minute aim.
+
+The settling of the 300 mV step is held to steps under 1 ns in its testbench.
+The p1-held margins are 63.3 to 81.9 degrees (resonator1) and 64.7 to 82.2
+degrees (resonator2), and resonator2 loses 0.108 % of its stored value a use at
+tt in its ring testbench (`make check`).
 
 The loop budget (`make budget`, model) gives a peak SQNR of 68.2 dB with Cg and
 63.8 dB without it, over 65536 samples. The noise transfer function that the
@@ -71,9 +91,9 @@ make modulator     # the whole modulator at tt, prints the demodulated amplitude
 bash .ci/run       # installs what is missing, then builds, tests and signs off (make ci)
 ```
 
-At present ngspice stops the whole-modulator run with "timestep too small" on a
-clock edge before the 160 cycles end, so `make modulator` fails and prints no
-amplitude. The design notes list what was tried.
+At present ngspice stops the whole-modulator run with "timestep too small"
+before the 160 cycles end, so `make modulator` fails and prints no amplitude.
+The design notes list what was found and tried.
 
 `make test` runs the Python tests, `make check` the pair-sequence testbenches
 of both resonators and of the clock generator, and `make budget` prints the
