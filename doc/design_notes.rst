@@ -75,8 +75,8 @@ Narrower loads made the load gate faster, but their higher VDSAT cut ota1's gain
 at ss_hot to 52 dB. The full-width loads were kept, at the cost of a slower
 large-signal common-mode recovery (about 8 us from a latched start at tt).
 
-Whole-modulator stops in ngspice (open)
----------------------------------------
+Whole-modulator stops in ngspice
+--------------------------------
 
 The whole-modulator transient stops with "timestep too small" a few tens of
 microseconds into the run, with the step cut to about 1e-20 s and a 1 nF
@@ -116,8 +116,20 @@ What was tried, each at the four corners over 60 us unless stated:
 * Every rppd body tied to its own end (as the clock generator now has): tt and
   ff_hot reached 60 us, ss_cold stopped at 0.69 us and ss_hot at 56.3 us.
 
-No circuit change found so far removes the stop, and the amplitude rows stay
-open until one does.
+* Steps held under 1 ns for 52 ns after each clock edge, by zero-valued
+  pulse sources whose corners are breakpoints: every corner reached 60 us
+  (401 to 419 s of CPU, about 465 time points per us), where the same
+  netlists without them stopped at 32.5 us (tt) and 8.8 us (ss_hot). The
+  settling testbench, which stopped at 8.8 us (ss_hot) and 15.0 us (ff_hot)
+  with steps up to 10 ns, completes at every corner with steps under 1 ns.
+
+The divergence starts where a slow RC ramp of the clock generator crosses the
+threshold of the inverter that follows it, or where a latch resolves: the step
+grows along the quiet ramp, and the next step has to carry the inverter, the
+booster chain and the switches through their whole transition at once. The
+modulator and resonator1 ring testbenches therefore hold the step under 1 ns
+in the first 52 ns after each clock edge, and the settling testbench holds it
+under 1 ns throughout. No circuit change found so far removes the cause.
 Resonator operating point with held switches
 --------------------------------------------
 
