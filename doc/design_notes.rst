@@ -97,31 +97,34 @@ models of the kit enable gate, GIDL and impact-ionization currents, which
 overflow at such voltages.
 
 The stop depends on the step sequence, not on a state that no step can leave.
-The first cut paused at 35.0205 us and resumed with nothing changed ran through
-35.02 us to 36 us at tt, and the same runs with the sparse solver or other
-stop times ran past the stop of the KLU run.
+The first cut, paused at 35.0205 us and resumed with nothing changed, ran
+through 35.02 us to 36 us at tt. In two sets of four power-up runs at tt that
+differed only in their stop time, each run once with KLU and once with the
+sparse solver, a run stopped with one solver and not the other five times, and
+with both at the same instant once.
 
-What was tried, each at the four corners over 60 us unless stated:
+What was tried, over 60 us at the four corners unless stated:
 
-* The new clock generator (78 transistors) alone: every corner still stopped,
-  at 18.8 to 36.3 us.
-* A supply ramp with a corner every 20 ns: the stops in the ramp at 0.25 to
-  0.40 us (reltol 1e-3) moved to the first clock edges after the ramp, 1.28 to
-  1.30 us, where the boosters of p1 and p1e fire with their top plates still
-  at 0.07 to 0.16 V. The ramp keeps its corners.
-* A start-up NMOS diode from vcm to each booster top plate, reltol 1e-3 with
-  a maximum step of 2 ns, or 1e-4 with 2 ns: stops at every corner.
+* The new clock generator (78 transistors), over the whole run: every corner
+  stopped, at 1.3 to 36.3 us.
+* A supply ramp with a corner every 20 ns (power-up runs at tt, reltol
+  1e-3): the stops in the ramp at 0.25 to 0.40 us moved to the first clock
+  edges after the ramp, 1.28 to 1.30 us, where the boosters of p1 and p1e fire
+  with their top plates still at 0.07 to 0.16 V. The ramp keeps its corners.
+* A start-up NMOS diode from vcm to each booster top plate (the same
+  power-up runs): two of eight still stopped, at 1.28 us.
+* A maximum step of 2 ns, at reltol 1e-3 and at 1e-4: every corner that
+  finished stopped, at 6.3 to 28.8 us.
 * Ideal resistors in place of every rppd of the OTAs and the clock generator,
   or the cap_cmim series resistance removed: three of four corners stopped.
 * Every rppd body tied to its own end (as the clock generator now has): tt and
   ff_hot reached 60 us, ss_cold stopped at 0.69 us and ss_hot at 56.3 us.
-
-* Steps held under 1 ns for 52 ns after each clock edge, by zero-valued
-  pulse sources whose corners are breakpoints: every corner reached 60 us
-  (401 to 419 s of CPU, about 465 time points per us), where the same
-  netlists without them stopped at 32.5 us (tt) and 8.8 us (ss_hot). The
-  settling testbench, which stopped at 8.8 us (ss_hot) and 15.0 us (ff_hot)
-  with steps up to 10 ns, completes at every corner with steps under 1 ns.
+* Steps held under 1 ns for 52 ns after each clock edge, by zero-valued pulse
+  sources whose corners are breakpoints: every corner reached 60 us (401 to
+  419 s of CPU, about 465 time points per us), where the same netlists without
+  them stopped at 32.5 us (tt) and 8.8 us (ss_hot). The settling testbench,
+  which stopped at 8.8 us (ss_hot) and 15.0 us (ff_hot) with steps up to
+  10 ns, completes at every corner with steps under 1 ns.
 
 The divergence starts where a slow RC ramp of the clock generator crosses the
 threshold of the inverter that follows it, or where a latch resolves: the step
