@@ -113,8 +113,8 @@ What was tried, over 60 us at the four corners unless stated:
   with their top plates still at 0.07 to 0.16 V. The ramp keeps its corners.
 * A start-up NMOS diode from vcm to each booster top plate (the same
   power-up runs): two of eight still stopped, at 1.28 us.
-* A maximum step of 2 ns, at reltol 1e-3 and at 1e-4: every corner that
-  finished stopped, at 6.3 to 28.8 us.
+* A maximum step of 2 ns, at reltol 1e-3 and at 1e-4: seven of the eight
+  runs stopped, at 1.3 to 28.8 us, and the eighth was ended before 60 us.
 * Ideal resistors in place of every rppd of the OTAs and the clock generator,
   or the cap_cmim series resistance removed: three of four corners stopped.
 * Every rppd body tied to its own end (as the clock generator now has): tt and
