@@ -100,9 +100,11 @@ of both resonators and of the clock generator, and `make budget` prints the
 loop and noise budget.
 
 The project needs the sign-off command `signoff`, installed on the machine.
-It judges every row of the specification at every corner. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failure stands in `signoff/pending` with its reason.
+It judges every row of the specification at every corner, one configuration
+at a time (`signoff/modulator.toml`, `signoff/ota1.toml` and
+`signoff/resonator1.toml`, the last two for the cells to be drawn). The last
+line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failure stands in `signoff/pending` with its reason.
 
 The maintained delta-sigma package on PyPI (deltasigma 0.2.2) does not import
 with NumPy 2, so the budget script synthesizes the loop with NumPy and SciPy.
@@ -114,7 +116,7 @@ with NumPy 2, so the budget script synthesizes the loop with NumPy and SciPy.
 | cells | leaf cells listed in sign-off: ota1, ota2, bootstrap_switch, booster, comparator, clock_gen |
 | blocks | parents included by the testbenches: resonator1, resonator2, summer, clock_tree, bias_split, modulator |
 | benches | ngspice testbenches |
-| scripts | demodulator, loop budget, noise folding, noise testbench, ring check |
-| signoff | sign-off configuration, locked limits and the pending list |
+| scripts | demodulator, loop budget, noise folding, noise testbench, ring check, run cost of a transient |
+| signoff | sign-off configurations (modulator, and ota1 and resonator1 for their drawn cells), locked limits and the pending list |
 | doc | design review, design notes |
 | tests | pytest cases, planted faults |
