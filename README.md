@@ -45,7 +45,7 @@ is not built yet.
 | power | at most 100 uW | not measured | | | | pending |
 | ota1 DC gain | at least 60 dB | 74.9 dB | 76.1 dB | 67.2 dB | 71.8 dB | met |
 | ota1 DC gain, 5 mismatch samples | at least 60 dB | 74.7 dB worst | | | | met |
-| resonator1 settling of a 300 mV step | at most 800 ns | SETTLE_TT | SETTLE_SC | 571 ns | 374 ns | met |
+| resonator1 settling of a 300 mV step | at most 800 ns | 343 ns | 311 ns | 571 ns | 374 ns | met |
 | resonator1 differential margin, p2 held | at least 55 deg | 73.2 deg | 82.8 deg | 69.7 deg | 63.5 deg | met |
 | resonator1 common-mode margin, p2 held | at least 55 deg | 69.8 deg | 73.6 deg | 66.7 deg | 66.9 deg | met |
 | resonator2 differential margin, p2 held | at least 55 deg | 75.0 deg | 81.6 deg | 72.7 deg | 68.3 deg | met |
