@@ -15,9 +15,9 @@ test: build
 	$(PYTHON) -m pytest -q
 
 # Design-review cases: the pair sequence of both resonators and of the clock
-# generator, run at once. A run that fails is a miss, which passes only while signoff/pending
-# lists it as check_BENCH_CORNER; a listed miss that passes fails, so that its
-# row is removed.
+# generator, run at once. A run that fails is a miss, which passes only while
+# signoff/pending lists it as check_BENCH_CORNER; a listed miss that passes
+# fails, so that its row is removed.
 CHECKS := resonator1_ring:tt resonator2_ring:tt clock_gen_start:ss_cold clock_gen_start:ff_hot
 
 check: build
