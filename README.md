@@ -73,8 +73,10 @@ to an hour, against the 15-minute aim.
 
 The settling of the 300 mV step is held to steps under 1 ns in its testbench.
 The p1-held margins are 63.3 to 81.9 degrees (resonator1) and 64.7 to 82.2
-degrees (resonator2), and resonator2 loses 0.108 % of its stored value a use at
-tt in its ring testbench (`make check`).
+degrees (resonator2). In the ring testbenches at tt (`make check`) resonator2
+loses 0.108 % of its stored value a use, and resonator1 alone, with the far
+plates of Cg on vcm, keeps it within 0.05 % over eight uses (fitted -0.021 %
+a use), with no sign error in either.
 
 The loop budget (`make budget`, model) gives a peak SQNR of 68.2 dB with Cg and
 63.8 dB without it, over 65536 samples. The noise transfer function that the
