@@ -32,9 +32,10 @@ BENCH --corner CORNER`` unless stated otherwise.
        plates of Cg on vcm, so it measures resonator1 alone, then repeats the
        run with y2 returned through Cg and compares it with the loop model. At
        tt resonator2 loses 0.108 % a use and resonator1 alone -0.021 % (a
-       slight growth), with no sign error. The coupled pair grows by 0.422 % a
-       use (fitted) against 0.466 % in the loop model, 0.77 % against 0.94 %
-       at the eighth use (``make check``, schematic). ``clock_gen_start`` starts the counter from each of its four
+       slight growth), with no sign error. The coupled pair, whose figure per use
+       comes from the Cg coupling by design, gives 0.422 % a use (fitted)
+       against 0.466 % from the loop model, and 0.77 % against 0.94 % at the
+       eighth use (``make check``, schematic). ``clock_gen_start`` starts the counter from each of its four
        states at ss_cold and ff_hot and counts sequence errors.
    * - R2
      - With no coupling between the resonators both noise zeros sit at fs/4,
