@@ -130,23 +130,29 @@ BENCH --corner CORNER`` unless stated otherwise.
      - minor
      - Mismatch runs use the short OTA gain bench. The tt run time is
        measured.
-     - ``modulator`` prints cpu_s, time_points and newton_iterations. Runs
-       shortened to 60 us took 8.0 s of CPU per simulated us at ff_hot (349
-       time points per us) and 9.0 s at ss_cold, so the whole run would take
-       close to an hour. The time points gather in the 50 ns after each clock
-       edge, where each gate transition of the clock tree and the switches
-       costs 50 to 60 points at reltol 1e-4. The miss stands in the pending
-       list.
+     - ``modulator`` prints cpu_s, time_points and newton_iterations. The
+       whole run takes 2,774 to 2,849 s of CPU at the four corners with about
+       185,000 time points (sign-off run, schematic), so it misses the
+       15-minute aim by three times. The time points gather in the 50 ns
+       after each clock edge, where each gate transition of the clock tree
+       and the switches costs 50 to 60 points at reltol 1e-4. The miss
+       stands in the pending list.
    * - R11
      - The 160-period run stopped at 35.02 us (tt) and 65.05 us (ss_cold),
        before the first measured bit.
      - blocker
-     - The stop was traced: a Newton iterate turns NaN, and because the kit's
-       OSDI models are evaluated at the previous iterate, every retry at a
-       shorter step starts from it. The supply ramp has a corner every 20 ns.
-       No circuit change found so far removes the stop (design notes).
-     - ``modulator`` at every corner in sign-off. The run still stops at every
-       corner, and the amplitude and power rows stand in the pending list.
+     - The stop was traced to a Newton iterate that turns NaN, which the
+       kit's OSDI models, evaluated at the previous iterate, carry into every
+       retry. The divergence starts where a slow RC ramp of the clock
+       generator crosses an inverter threshold or a latch resolves within one
+       long step. The testbench holds the step under 1 ns for 52 ns after
+       each clock edge, and its supply ramp has a corner every 20 ns (design
+       notes).
+     - ``modulator`` at every corner in sign-off. The run reaches the end at
+       all four corners, with a demodulated amplitude error of 0.002 to
+       0.174 % and 69.6 uW at tt (sign-off run, schematic). The comparison at
+       reltol 1e-3 and the run with the sparse solver are not made yet and
+       stand in the pending list.
    * - R12
      - With the switches held in p2, the operating point of the loop and noise
        benches came from ngspice's transient fallback, 50.2 degrees of
@@ -165,11 +171,13 @@ BENCH --corner CORNER`` unless stated otherwise.
        boosted gates then see up to 1.62 V across the oxide at ff_hot.
      - serious
      - Sampled and continuous swings and the gate-to-channel voltage of each
-       boosted switch group are measured. The kick itself is not bounded yet.
+       boosted switch group are measured. The kick itself is not reduced.
      - ``modulator`` prints y1 and y2 at the falls of p1e and p2e and
        continuously, and the highest gate-to-channel voltage of each switch
-       group. Over 20 to 59 us of a 60 us run at ff_hot the figures are
-       0.305 V sampled and 0.622 V continuous for y1, and 1.542 V (schematic).
+       group. At ff_hot y1 peaks at 0.319 V at the sampling instants and
+       0.620 V in the kick, and the highest gate-to-channel voltage is
+       1.542 V, 8 mV under the bound (sign-off run, schematic). At tt it
+       reaches 1.607 V in the first periods after power-up, in a 60 us run.
    * - R14
      - A unit as small as Cg would make the capacitor array four times larger
        and its extraction too slow for CI.

@@ -41,8 +41,8 @@ is not built yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| demodulated amplitude error | at most 2 % | stopped | stopped | stopped | stopped | pending |
-| power | at most 100 uW | not measured | | | | pending |
+| demodulated amplitude error | at most 2 % | 0.167 % | 0.101 % | 0.002 % | 0.174 % | met |
+| power | at most 100 uW (stretch 60 uW) | 69.6 uW | | | | met (stretch missed) |
 | ota1 DC gain | at least 60 dB | 74.9 dB | 76.1 dB | 67.2 dB | 71.8 dB | met |
 | ota1 DC gain, 5 mismatch samples | at least 60 dB | 74.7 dB worst | | | | met |
 | resonator1 settling of a 300 mV step | at most 800 ns | 343 ns | 311 ns | 571 ns | 374 ns | met |
@@ -53,23 +53,24 @@ is not built yet.
 | in-band input noise, an estimate | at most 40 uVrms | 30.5 | 25.5 | 31.9 | 36.3 uVrms | met |
 | model SNDR, model agreement, decimation filter | | | | | | not built, pending |
 
-The whole-modulator run stops in ngspice at every corner ("stopped" above),
-after a Newton iterate turns NaN; the design notes describe what was found and
-tried. Runs of `benches/modulator.sp` shortened to 60 us (measured from 20 us,
-`signoff sim`, not committed) reached their end at ss_cold and ff_hot and
-stopped at 32.5 us at tt and 8.8 us at ss_hot. They give these figures:
+The whole-modulator run starts from power-up, feeds a -6 dBFS carrier at
+fs/4 through 1 kOhm per side, and demodulates the 128 bits after 32 start-up
+periods. It gives these further figures (sign-off run, schematic):
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| supply power | 69.6 uW (20 to 32.5 us) | 53.9 uW | 86.8 uW |
-| y1 differential peak, at the sampling instants | | 0.376 V | 0.305 V |
-| y1 differential peak, continuous | | 0.556 V | 0.622 V |
-| y2 differential peak, sampling instants and continuous | | 0.300 V, 0.372 V | 0.138 V, 0.176 V |
-| highest gate-to-channel voltage of a boosted switch | | 1.541 V (p1 group) | 1.542 V (p2e group) |
-| CPU per simulated us, time points per us | 13.4 s (stopped run) | 9.0 s, 364 | 8.0 s, 349 |
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| demodulated amplitude (0.300 V applied) | 0.2995 V | 0.2997 V | 0.3000 V | 0.3005 V |
+| supply power | 69.6 uW | 53.8 uW | 58.3 uW | 86.7 uW |
+| y1 differential peak at the sampling instants, continuous | 0.299 V, 0.613 V | 0.301 V, 0.558 V | 0.334 V, 0.608 V | 0.319 V, 0.620 V |
+| y2 differential peak at the sampling instants, continuous | 0.307 V, 0.346 V | 0.309 V, 0.349 V | 0.293 V, 0.328 V | 0.265 V, 0.292 V |
+| highest gate-to-channel voltage of a boosted switch | 1.607 V | 1.541 V | 1.406 V | 1.542 V |
+| CPU, time points | 2,783 s, 187,403 | 2,849 s, 184,257 | 2,774 s, 181,654 | 2,832 s, 186,559 |
 
-At about 8 s of CPU per simulated us the whole 160-period run would take close
-to an hour, against the 15-minute aim.
+The continuous peak of y1 is the kick of the charge transfer at the start of
+p2. The gate bound of 1.55 V applies at ff_hot. Each run takes about
+46 minutes of CPU against the 15-minute aim, and the testbench holds the
+step under 1 ns for 52 ns after each clock edge, where longer steps made
+ngspice stop (design notes).
 
 The settling of the 300 mV step is held to steps under 1 ns in its testbench.
 The p1-held margins are 63.3 to 81.9 degrees (resonator1) and 64.7 to 82.2
@@ -93,9 +94,7 @@ make modulator     # the whole modulator at tt, prints the demodulated amplitude
 bash .ci/run       # installs what is missing, then builds, tests and signs off (make ci)
 ```
 
-At present ngspice stops the whole-modulator run with "timestep too small"
-before the 160 cycles end, so `make modulator` fails and prints no amplitude.
-The design notes list what was found and tried.
+The whole-modulator run takes about 46 minutes of CPU at each corner.
 
 `make test` runs the Python tests, `make check` the pair-sequence testbenches
 of both resonators and of the clock generator, and `make budget` prints the
