@@ -132,7 +132,10 @@ grows along the quiet ramp, and the next step has to carry the inverter, the
 booster chain and the switches through their whole transition at once. The
 modulator and resonator1 ring testbenches therefore hold the step under 1 ns
 in the first 52 ns after each clock edge, and the settling testbench holds it
-under 1 ns throughout. No circuit change found so far removes the cause.
+under 1 ns throughout. With the step grid the whole 160-period run reaches
+its end at all four corners in the sign-off run. No circuit change found so
+far removes the cause, so a netlist change can bring the stop back at another
+edge.
 Resonator operating point with held switches
 --------------------------------------------
 
