@@ -124,7 +124,7 @@ BENCH --corner CORNER`` unless stated otherwise.
      - minor
      - The strobe is delayed from the fall of p1e by more than the turn-off
        of the top-plate switches at ss_cold.
-     - ``clock_gen`` prints the strobe delay after p1e falls. The strobe rises 6.6 ns (tt) and 7.1 ns (ss_cold) after p1e falls, and 19.7 ns before p2 rises (schematic). The measurement of the disturbance itself is not built yet and stands in the pending list.
+     - ``clock_gen`` prints the strobe delay after p1e falls. With the present clock generator the strobe rises 12.5 ns (tt), 17.3 ns (ss_cold) and 9.8 ns (ff_hot) after p1e falls, and 12.2 ns or more before p2 rises (``clock_gen`` at each corner, schematic). The measurement of the disturbance itself is not built yet and stands in the pending list.
    * - R10
      - The CPU budget assumed an unmeasured 8 minutes per 160-cycle run.
      - minor
