@@ -94,7 +94,9 @@ make modulator     # the whole modulator at tt, prints the demodulated amplitude
 bash .ci/run       # installs what is missing, then builds, tests and signs off (make ci)
 ```
 
-The whole-modulator run takes about 46 minutes of CPU at each corner.
+The whole-modulator run takes about 46 minutes of CPU at each corner, and
+`bash .ci/run` on a clean clone took 3,340 s of wall time on 8 cores for the
+sign-off and the checks, against the 30-minute aim.
 
 `make test` runs the Python tests, `make check` the pair-sequence testbenches
 of both resonators and of the clock generator, and `make budget` prints the
