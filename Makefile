@@ -3,7 +3,7 @@ CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.t
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all build test check modulator budget plots signoff ci clean
+.PHONY: all build test check modulator budget plots signoff ci solver clean
 
 all: build
 
@@ -62,6 +62,33 @@ ci: test
 	for name in $(filter-out modulator,$(CONFIGS)) modulator; do cat build/logs/signoff-$$name.log; done; \
 	echo "sign-off wall time: $$(( $$(date +%s) - started )) s"; \
 	if [ $$checked -ne 0 ]; then echo "make check failed"; exit 1; fi; \
+	exit $$status
+
+# Solver comparison, outside CI: the whole run at reltol 1e-3 at every corner
+# against the 1e-4 bits of the last sign-off run, and one 1e-4 run with the
+# sparse solver in place of KLU at the slowest corner.
+SOLVER_CORNERS := tt ss_cold ss_hot ff_hot
+SPARSE_CORNER ?= ss_cold
+REFERENCE ?= build/signoff/modulator/spec/modulator
+
+solver: build
+	@mkdir -p build/solver; \
+	sed 's/reltol=1e-4/reltol=1e-3/' $(CONFIG) > build/solver/modulator-reltol3.toml; \
+	sed 's/ klu"/ sparse"/' $(CONFIG) > build/solver/modulator-sparse.toml; \
+	grep -q 'reltol=1e-3' build/solver/modulator-reltol3.toml && grep -q ' sparse"' build/solver/modulator-sparse.toml || exit 1; \
+	for corner in $(SOLVER_CORNERS); do \
+	  signoff sim build/solver/modulator-reltol3.toml modulator --corner $$corner --out build/solver/reltol3-$$corner \
+	    > build/solver/reltol3-$$corner.log 2>&1 & \
+	done; \
+	signoff sim build/solver/modulator-sparse.toml modulator --corner $(SPARSE_CORNER) --out build/solver/sparse-$(SPARSE_CORNER) \
+	  > build/solver/sparse-$(SPARSE_CORNER).log 2>&1 & \
+	wait; status=0; \
+	for corner in $(SOLVER_CORNERS); do \
+	  echo "reltol 1e-3 at $$corner"; tail -n 30 build/solver/reltol3-$$corner.log; \
+	  $(PYTHON) scripts/compare_bits.py $(REFERENCE)/$$corner/bits.txt build/solver/reltol3-$$corner/spec/modulator/$$corner/bits.txt || status=1; \
+	done; \
+	echo "sparse at $(SPARSE_CORNER)"; tail -n 30 build/solver/sparse-$(SPARSE_CORNER).log; \
+	$(PYTHON) scripts/compare_bits.py $(REFERENCE)/$(SPARSE_CORNER)/bits.txt build/solver/sparse-$(SPARSE_CORNER)/spec/modulator/$(SPARSE_CORNER)/bits.txt || status=1; \
 	exit $$status
 
 clean:
