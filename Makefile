@@ -2,14 +2,27 @@ CONFIG := signoff/modulator.toml
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 PYTHON ?= python3
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+KLAYOUT ?= klayout
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build test check modulator budget plots signoff ci solver clean
+.PHONY: all build layout layout_png test check modulator budget plots signoff ci solver clean
 
 all: build
 
-build:
+build: layout
 	$(PYTHON) -m compileall -q scripts tests
 	for name in $(CONFIGS); do signoff validate signoff/$$name.toml || exit 1; done
+
+# drawn cells, from the kit's PCells
+layout: build/gds/ota1.gds
+
+build/gds/ota1.gds: layout/resonator1.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/resonator1.py
+
+layout_png: layout
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/ota1.gds doc/ota1_layout.png
 
 test: build
 	$(PYTHON) -m pytest -q
