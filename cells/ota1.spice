@@ -61,7 +61,5 @@ xrzp fp zp vss rppd w=0.5u l=97u b=0 ; about 50 kohm, moves the zero into the le
 xrzn fn zn vss rppd w=0.5u l=97u b=0
 xccp zp dp cap_cmim w=24.4u l=24.4u ; 0.9 pF
 xccn zn dn cap_cmim w=24.4u l=24.4u
-cbp dp vss 30f ; mim bottom plate estimate
-cbn dn vss 30f
 
 .ends
