@@ -40,32 +40,26 @@ xdut vdd vss inp inn outp outn vcm ibias ota1
 .control
 op
 
-* headroom of the first stage; the kit wraps each PSP device in a subcircuit,
-* so its saturation voltage is read as @n.<instance>.nsg13_lv_nmos[vdss]
-let margin_tail_mv = 1000*(@n.xdut.xmt.nsg13_lv_nmos[vds] - @n.xdut.xmt.nsg13_lv_nmos[vdss])
-let margin_in1 = 1000*(@n.xdut.xm1.nsg13_lv_nmos[vds] - @n.xdut.xm1.nsg13_lv_nmos[vdss])
-let margin_in2 = 1000*(@n.xdut.xm2.nsg13_lv_nmos[vds] - @n.xdut.xm2.nsg13_lv_nmos[vdss])
-let margin_casc1 = 1000*(@n.xdut.xm3.nsg13_lv_nmos[vds] - @n.xdut.xm3.nsg13_lv_nmos[vdss])
-let margin_casc2 = 1000*(@n.xdut.xm4.nsg13_lv_nmos[vds] - @n.xdut.xm4.nsg13_lv_nmos[vdss])
-let margin_load1 = 1000*(@n.xdut.xm5.nsg13_lv_pmos[vds] - @n.xdut.xm5.nsg13_lv_pmos[vdss])
-let margin_load2 = 1000*(@n.xdut.xm6.nsg13_lv_pmos[vds] - @n.xdut.xm6.nsg13_lv_pmos[vdss])
-let margin_in_mv = min(margin_in1, margin_in2)
-let margin_casc_mv = min(margin_casc1, margin_casc2)
-let margin_load_mv = min(margin_load1, margin_load2)
+* first-stage levels from node voltages alone, because an extracted netlist
+* renumbers its devices and they cannot be probed by name
 let supply_ua = -1e6*i(vdd)
 let out_cm_mv = 500*(v(outp) + v(outn))
 let out_offset_mv = 1000*(v(outp) - v(outn))
 let stage1_out_mv = 500*(v(xdut.fp) + v(xdut.fn))
-let stage2_vgs_mv = 1000*@n.xdut.xm7.nsg13_lv_nmos[vgs]
+let stage2_vgs_mv = 1000*v(xdut.fp)
+let tail_mv = 1000*v(xdut.tail)
+let in_vds_mv = 1000*min(v(xdut.xp) - v(xdut.tail), v(xdut.xn) - v(xdut.tail))
+let casc_vds_mv = 1000*min(v(xdut.fp) - v(xdut.xp), v(xdut.fn) - v(xdut.xn))
+let load_vsd_mv = 1000*min(v(vdd) - v(xdut.fp), v(vdd) - v(xdut.fn))
 echo "supply_ua = $&supply_ua"
 echo "out_cm_mv = $&out_cm_mv"
 echo "out_offset_mv = $&out_offset_mv"
 echo "stage1_out_mv = $&stage1_out_mv"
 echo "stage2_vgs_mv = $&stage2_vgs_mv"
-echo "margin_tail_mv = $&margin_tail_mv"
-echo "margin_in_mv = $&margin_in_mv"
-echo "margin_casc_mv = $&margin_casc_mv"
-echo "margin_load_mv = $&margin_load_mv"
+echo "tail_mv = $&tail_mv"
+echo "in_vds_mv = $&in_vds_mv"
+echo "casc_vds_mv = $&casc_vds_mv"
+echo "load_vsd_mv = $&load_vsd_mv"
 
 * differential gain at 1 Hz, far below the first pole and far above the servo
 ac dec 10 0.1 100meg

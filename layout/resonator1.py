@@ -27,7 +27,7 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
 # routing pitches (um)
-TRACK_PITCH = 0.8
+TRACK_PITCH = 1.2
 TRACK_WIDTH = 0.3
 TRUNK_PITCH = 0.8
 TRUNK_WIDTH = 0.3
@@ -39,6 +39,11 @@ DEVICE_GAP = 0.8
 ROW_CLEARANCE = 1.0
 CAP_CLEARANCE = 2.2
 TAP_WIDTH = 1.0
+
+# signal nets never run beside each other on a track or trunk: a quiet net or
+# an empty track goes between them, because a long pair of differential tracks
+# loads each side with twice its coupling capacitance
+SIGNALS = ["fp", "fn", "dp", "dn", "outp", "outn", "zp", "zn", "xp", "xn", "ocm", "cmg", "inp", "inn"]
 
 
 def snap(value):
@@ -207,6 +212,21 @@ class Band:
         self.height = 0.0
 
 
+def net_of(key):
+    return key.split("~")[0]
+
+
+def arrange(nets):
+    signals = [net for net in nets if net in SIGNALS]
+    quiet = [net for net in nets if net not in SIGNALS]
+    order = []
+    for number, net in enumerate(signals):
+        if number:
+            order.append(quiet.pop(0) if quiet else f"~{number}")
+        order.append(net)
+    return order + quiet
+
+
 def plan_bands(rows):
     bands = [Band() for _ in range(len(rows) + 1)]
     for index, row in enumerate(rows):
@@ -216,6 +236,11 @@ def plan_bands(rows):
             side.setdefault(pin.net, None)
         if row.tap:
             bands[index].tap = row.tap
+    for band in bands:
+        band.lower = dict.fromkeys(arrange(list(band.lower)))
+        tap_net = band.tap[1] if band.tap else None
+        upper = [net for net in band.upper if net != tap_net]
+        band.upper = dict.fromkeys(([tap_net] if tap_net in band.upper else []) + arrange(upper))
     return bands
 
 
@@ -251,7 +276,7 @@ def place_rows(rows, bands):
 def draw_ota1(canvas):
     rows = []
 
-    # passives: nulling resistors, output resistors, sense resistor and caps
+    # passives: nulling resistors next to the trunks, so that fp and fn stay short
     passives = Row("passives", clearance=CAP_CLEARANCE)
     resistor_item(canvas, passives, 0.5, 97, 0, ["fp", "zp"])
     resistor_item(canvas, passives, 0.5, 97, 0, ["fn", "zn"])
@@ -364,15 +389,21 @@ def draw_ota1(canvas):
     tracks = {}
     for band in bands:
         for side, table in (("up", band.lower), ("down", band.upper)):
-            for net, y in table.items():
-                low, high = extent.get((id(band), side, net), (0.0, 0.0))
-                if band.tap and side == "down" and net == band.tap[1]:
+            spans = [extent[(id(band), side, key)] for key in table if (id(band), side, key) in extent]
+            reach = max((high for _, high in spans), default=0.0)
+            for key, y in table.items():
+                net = net_of(key)
+                if not net:
+                    continue
+                low, high = extent.get((id(band), side, key), (0.0, reach))
+                if band.tap and side == "down" and key == band.tap[1]:
                     low, high = min(low, 0.0), max(high, width)
                 tracks.setdefault(net, []).append((y, low, high))
     trunk_x = {}
-    for net, spans in tracks.items():
-        if len(spans) > 1:
-            trunk_x[net] = -2.0 - TRUNK_PITCH * len(trunk_x)
+    for net in arrange([net for net, spans in tracks.items() if len(spans) > 1]):
+        if "~" in net:
+            raise RuntimeError("too few quiet trunks to separate the signal trunks")
+        trunk_x[net] = -2.0 - TRUNK_PITCH * len(trunk_x)
     for net, spans in tracks.items():
         for y, low, high in spans:
             if net in trunk_x:
