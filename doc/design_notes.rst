@@ -278,3 +278,58 @@ the output, because the output-side switch, whose channel charge follows the
 output voltage, opened while the summing-side switch still conducted. The
 output-side gates now follow the select through about 200 kOhm of rppd, so the
 summing side opens first, and the loss is 0.11 % a use at tt.
+
+Layout of ota1
+--------------
+
+ota1 is drawn by ``layout/resonator1.py`` from the kit's PCells, in rows of
+unit devices with Metal1 stubs, Metal2 tracks between the rows and Metal3
+trunks on the left edge. The entries below record what failed while it was
+drawn. Their figures come from the extracted layout (``signoff sim`` with the
+drawn ota1) unless they are marked as schematic figures.
+
+Ideal bottom-plate loads in the drawn schematic
+-----------------------------------------------
+
+LVS refused cells/ota1.spice while it held the 30 fF estimates of the Miller
+capacitor bottom plates (cbp and cbn), because an ideal capacitor cannot be
+drawn. They were removed, and the extraction now supplies the wiring
+capacitance, about 89 fF on dp and 95 fF on dn.
+
+Device probes on an extracted netlist
+-------------------------------------
+
+The ``ota1_dc`` testbench read VDS - VDSAT of the tail, input, cascode and
+load devices through ``@n.xdut.xm1...``. An extracted netlist renumbers its
+devices, so ngspice stopped on the first probe and every corner gave no gain.
+The testbench now prints node voltages instead (``tail_mv``, ``in_vds_mv``,
+``casc_vds_mv``, ``load_vsd_mv``), which read the same on both netlists.
+
+Coupling between differential tracks
+------------------------------------
+
+In the first routing the dp and dn tracks ran beside each other at 0.8 um
+pitch for about 300 um, and so did fp and fn. The coupling was 29 fF between
+dp and dn, 19 fF between fp and fn and 24 fF from dp to cmg, and the
+differential margin of resonator1 at ff_hot fell to 56.3 degrees against
+64.0 on the schematic. Signal tracks and trunks are now separated by a quiet
+net or an empty track at 1.2 um pitch, and the nulling resistors sit next to
+the trunks, so fp and fn stay short. The couplings fell to 3 and 4 fF, and the
+margin rose to 59.1 degrees. Grounded vss tracks between the signals were tried
+first and doubled the capacitance of fp to 90 fF.
+
+Schematic fault hidden by the layout
+------------------------------------
+
+The ota1 load-ratio fault changed only cells/ota1.spice. Once the modulator
+configuration used the drawn ota1, the extracted netlist came from the
+unchanged GDS and the gain stayed at 74.5 dB at tt, so the fault went
+uncaught. The patch now adds the two extra load units to the layout script as
+well, and the fault rebuilds the GDS (-6.1 dB at tt, 5.2 dB at ss_hot).
+
+PCells missing outside the kit's KLayout path
+---------------------------------------------
+
+Without ``KLAYOUT_PATH`` pointing at the kit's KLayout folder, KLayout returns
+no cell for an IHP PCell and gives no error. The layout script stops on a
+missing PCell, and ``make layout`` sets the path.
