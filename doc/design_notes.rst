@@ -289,7 +289,7 @@ drawn. Their figures come from the extracted layout (``signoff sim`` with the
 drawn ota1) unless they are marked as schematic figures.
 
 Ideal bottom-plate loads in the drawn schematic
------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 LVS refused cells/ota1.spice while it held the 30 fF estimates of the Miller
 capacitor bottom plates (cbp and cbn), because an ideal capacitor cannot be
@@ -297,7 +297,7 @@ drawn. They were removed, and the extraction now supplies the wiring
 capacitance, about 89 fF on dp and 95 fF on dn.
 
 Device probes on an extracted netlist
--------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``ota1_dc`` testbench read VDS - VDSAT of the tail, input, cascode and
 load devices through ``@n.xdut.xm1...``. An extracted netlist renumbers its
@@ -306,7 +306,7 @@ The testbench now prints node voltages instead (``tail_mv``, ``in_vds_mv``,
 ``casc_vds_mv``, ``load_vsd_mv``), which read the same on both netlists.
 
 Coupling between differential tracks
-------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the first routing the dp and dn tracks ran beside each other at 0.8 um
 pitch for about 300 um, and so did fp and fn. The coupling was 29 fF between
@@ -319,7 +319,7 @@ margin rose to 59.1 degrees. Grounded vss tracks between the signals were tried
 first and doubled the capacitance of fp to 90 fF.
 
 Schematic fault hidden by the layout
-------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ota1 load-ratio fault changed only cells/ota1.spice. Once the modulator
 configuration used the drawn ota1, the extracted netlist came from the
@@ -328,7 +328,7 @@ uncaught. The patch now adds the two extra load units to the layout script as
 well, and the fault rebuilds the GDS (-6.1 dB at tt, 5.2 dB at ss_hot).
 
 PCells missing outside the kit's KLayout path
----------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Without ``KLAYOUT_PATH`` pointing at the kit's KLayout folder, KLayout returns
 no cell for an IHP PCell and gives no error. The layout script stops on a
