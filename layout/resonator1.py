@@ -26,7 +26,7 @@ TEXT_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
-# routing pitches (um)
+# drawing sizes (um)
 TRACK_PITCH = 1.2
 TRACK_WIDTH = 0.3
 TRUNK_PITCH = 0.8
@@ -122,8 +122,7 @@ class Pin:
 class Row:
     """Devices in a line, gate heads up, source and drain strips down."""
 
-    def __init__(self, name, tap=None, clearance=ROW_CLEARANCE):
-        self.name = name
+    def __init__(self, tap=None, clearance=ROW_CLEARANCE):
         self.tap = tap
         self.clearance = clearance
         self.items = []
@@ -208,8 +207,7 @@ class Band:
         self.lower = {}
         self.upper = {}
         self.tap = None
-        self.bottom = 0.0
-        self.height = 0.0
+        self.tap_y = None
 
 
 def net_of(key):
@@ -249,7 +247,6 @@ def place_rows(rows, bands):
     y = 0.0
     for index, band in enumerate(bands):
         below = rows[index - 1] if index > 0 else None
-        band.bottom = y
         y += below.clearance if below else 0.0
         for net in band.lower:
             band.lower[net] = y
@@ -277,7 +274,7 @@ def draw_ota1(canvas):
     rows = []
 
     # passives: nulling resistors next to the trunks, so that fp and fn stay short
-    passives = Row("passives", clearance=CAP_CLEARANCE)
+    passives = Row(clearance=CAP_CLEARANCE)
     resistor_item(canvas, passives, 0.5, 97, 0, ["fp", "zp"])
     resistor_item(canvas, passives, 0.5, 97, 0, ["fn", "zn"])
     resistor_item(canvas, passives, 0.5, 2, 0, ["ocm", "cmg"])
@@ -291,22 +288,22 @@ def draw_ota1(canvas):
     rows.append(passives)
 
     # common-mode sense resistors, one row each
-    sense_p = Row("sense_p")
+    sense_p = Row()
     resistor_item(canvas, sense_p, 0.5, 384, 9, ["outp", "ocm"])
     rows.append(sense_p)
-    sense_n = Row("sense_n")
+    sense_n = Row()
     resistor_item(canvas, sense_n, 0.5, 384, 9, ["outn", "ocm"])
     rows.append(sense_n)
 
     # nmos mirror units, mirrored about the middle qt unit
-    mirror = Row("mirror", tap=("ptap1", "vss"))
+    mirror = Row(tap=("ptap1", "vss"))
     half = ["tail", "cs", "tail", "ibias", "tail", "qt", "tail", "nbc", "tail", "cs", "tail"]
     for drain in half + ["qt"] + half[::-1]:
         mos_item(canvas, mirror, "nmos", 6, 8, 1, drain, "ibias", "vss")
     rows.append(mirror)
 
     # input pair, cascodes, sense pair, replica and second stage
-    core = Row("core", tap=("ptap1", "vss"))
+    core = Row(tap=("ptap1", "vss"))
     mos_item(canvas, core, "nmos", 0.94, 3.7, 1, "dp", "fp", "vss")
     mos_item(canvas, core, "nmos", 20, 1, 4, "fp", "vcasc", "xp")
     mos_item(canvas, core, "nmos", 2, 2, 1, "xp", "vcm", "cs")
@@ -326,13 +323,13 @@ def draw_ota1(canvas):
     rows.append(core)
 
     # first-stage pmos loads, interdigitated
-    loads = Row("loads", tap=("ntap1", "vdd"))
+    loads = Row(tap=("ntap1", "vdd"))
     for drain in ["fp", "fn", "fp", "fn", "fp", "fn", "fp", "pl", "pl", "fn", "fp", "fn", "fp", "fn", "fp", "fn"]:
         mos_item(canvas, loads, "pmos", 4, 8, 1, drain, "pl", "vdd")
     rows.append(loads)
 
     # second-stage pmos loads and pb units, mirrored about the vcasc unit
-    sources = Row("sources", tap=("ntap1", "vdd"))
+    sources = Row(tap=("ntap1", "vdd"))
     half = ["dp", "dn"] * 4 + ["dp", "pb"] + ["dn", "dp"] * 4 + ["dn"]
     for drain in half + ["vcasc"] + half[::-1]:
         mos_item(canvas, sources, "pmos", 2, 6, 1, drain, "pb", "vdd")
