@@ -288,6 +288,20 @@ trunks on the left edge. The entries below record what failed while it was
 drawn. Their figures come from the extracted layout (``signoff sim`` with the
 drawn ota1) unless they are marked as schematic figures.
 
+The drawn cell measures 404.2 by 154.3 um (62,375 um2). ``signoff extract
+signoff/ota1.toml ota1`` takes about 6 s of wall time. The DC gain below is
+from ``signoff run signoff/ota1.toml`` (``ota1_dc``, extracted) and from
+``ota1_ac --schematic`` in the modulator configuration.
+
+======== ================ =================
+Corner   Extracted (dB)   Schematic (dB)
+======== ================ =================
+tt       74.5             74.9
+ss_cold  75.8             76.1
+ss_hot   66.7             67.2
+ff_hot   70.2             71.8
+======== ================ =================
+
 Ideal bottom-plate loads in the drawn schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
