@@ -291,7 +291,8 @@ drawn ota1) unless they are marked as schematic figures.
 The drawn cell measures 404.2 by 154.3 um (62,375 um2). ``signoff extract
 signoff/ota1.toml ota1`` takes about 6 s of wall time. The DC gain below is
 from ``signoff run signoff/ota1.toml`` (``ota1_dc``, extracted) and from
-``ota1_ac --schematic`` in the modulator configuration.
+``signoff sim --schematic`` in the modulator configuration (``ota1_dc`` at tt,
+``ota1_ac`` at the other corners).
 
 ======== ================ =================
 Corner   Extracted (dB)   Schematic (dB)
