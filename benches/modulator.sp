@@ -91,6 +91,9 @@ let y2_swing = abs(y2d)
 meas tran y1_peak_v max y1_swing from=$&tmeasure to=$&tend
 meas tran y2_peak_v max y2_swing from=$&tmeasure to=$&tend
 
+define lower(a, b) (a + b - abs(a - b)) / 2
+define higher(a, b) (a + b + abs(a - b)) / 2
+
 * peaks at the sampling instants, the falls of p1e and p2e
 let gate_mid = (common + supply) / 2
 let y1_sampled_peak_v = 0
@@ -103,13 +106,39 @@ foreach phase g_p1e g_p2e
     let y2_at = 99
     meas tran y1_at find y1d when v(xdut.$phase)=$&gate_mid fall=$&k from=$&tmeasure > /dev/null
     meas tran y2_at find y2d when v(xdut.$phase)=$&gate_mid fall=$&k from=$&tmeasure > /dev/null
-    let y1_sampled_peak_v = (y1_sampled_peak_v + abs(y1_at) + abs(y1_sampled_peak_v - abs(y1_at))) / 2
-    let y2_sampled_peak_v = (y2_sampled_peak_v + abs(y2_at) + abs(y2_sampled_peak_v - abs(y2_at))) / 2
+    let y1_sampled_peak_v = higher(y1_sampled_peak_v, abs(y1_at))
+    let y2_sampled_peak_v = higher(y2_sampled_peak_v, abs(y2_at))
     let k = k + 1
   end
 end
 print y1_sampled_peak_v
 print y2_sampled_peak_v
+
+* Disturbance of u and y1 at the sampling instant, the fall of p1e, against a
+* line through the values 8 ns and 4 ns before it. The curvature of the carrier
+* leaves about 2 uV in that line, so the figure shows what the edges and the
+* strobe add there.
+let ud = v(inp) - v(inn)
+let u_disturbance_uv = 0
+let y1_disturbance_uv = 0
+let k = 1
+while k le 16
+  let t_sample = 0
+  meas tran t_sample when v(xdut.g_p1e)=$&gate_mid fall=$&k from=$&tmeasure > /dev/null
+  let t_early = t_sample - 8n
+  let t_late = t_sample - 4n
+  meas tran u_sample find ud at=$&t_sample > /dev/null
+  meas tran u_early find ud at=$&t_early > /dev/null
+  meas tran u_late find ud at=$&t_late > /dev/null
+  meas tran y1_sample find y1d at=$&t_sample > /dev/null
+  meas tran y1_early find y1d at=$&t_early > /dev/null
+  meas tran y1_late find y1d at=$&t_late > /dev/null
+  let u_disturbance_uv = higher(u_disturbance_uv, abs(u_sample - 2 * u_late + u_early) * 1e6)
+  let y1_disturbance_uv = higher(y1_disturbance_uv, abs(y1_sample - 2 * y1_late + y1_early) * 1e6)
+  let k = k + 1
+end
+print u_disturbance_uv
+print y1_disturbance_uv
 
 * Gate-to-channel voltage of every boosted switch, taken against the lowest of
 * the nets that its group touches, so each figure is the worst device of a group.
@@ -122,27 +151,27 @@ set bottom_p2 = ( xres1.gp xres1.gn xres2.bp xres2.bn xsum.bup xsum.bun xsum.b1p
 
 let low_a = v(vcm)
 foreach net $pair_a
-  let low_a = (low_a + v(xdut.$net) - abs(low_a - v(xdut.$net))) / 2
+  let low_a = lower(low_a, v(xdut.$net))
 end
 let low_b = v(vcm)
 foreach net $pair_b
-  let low_b = (low_b + v(xdut.$net) - abs(low_b - v(xdut.$net))) / 2
+  let low_b = lower(low_b, v(xdut.$net))
 end
 let low_p1e = v(vcm)
 foreach net $top_p1e
-  let low_p1e = (low_p1e + v(xdut.$net) - abs(low_p1e - v(xdut.$net))) / 2
+  let low_p1e = lower(low_p1e, v(xdut.$net))
 end
 let low_p2e = v(xdut.xres1.tp)
 foreach net $top_p2e
-  let low_p2e = (low_p2e + v(xdut.$net) - abs(low_p2e - v(xdut.$net))) / 2
+  let low_p2e = lower(low_p2e, v(xdut.$net))
 end
-let low_p1 = (v(inp) + v(inn) - abs(v(inp) - v(inn))) / 2
+let low_p1 = lower(v(inp), v(inn))
 foreach net $bottom_p1
-  let low_p1 = (low_p1 + v(xdut.$net) - abs(low_p1 - v(xdut.$net))) / 2
+  let low_p1 = lower(low_p1, v(xdut.$net))
 end
 let low_p2 = v(vcm)
 foreach net $bottom_p2
-  let low_p2 = (low_p2 + v(xdut.$net) - abs(low_p2 - v(xdut.$net))) / 2
+  let low_p2 = lower(low_p2, v(xdut.$net))
 end
 
 let stress_as = v(xdut.g_as) - low_a
@@ -161,13 +190,10 @@ meas tran gate_channel_p1e_v max stress_p1e from=2u to=$&tend
 meas tran gate_channel_p2e_v max stress_p2e from=2u to=$&tend
 meas tran gate_channel_p1_v max stress_p1 from=2u to=$&tend
 meas tran gate_channel_p2_v max stress_p2 from=2u to=$&tend
-let stress_pairs = (gate_channel_as_v + gate_channel_ax_v + abs(gate_channel_as_v - gate_channel_ax_v)) / 2
-let stress_pairs = (stress_pairs + gate_channel_bs_v + abs(stress_pairs - gate_channel_bs_v)) / 2
-let stress_pairs = (stress_pairs + gate_channel_bx_v + abs(stress_pairs - gate_channel_bx_v)) / 2
-let stress_tops = (gate_channel_p1e_v + gate_channel_p2e_v + abs(gate_channel_p1e_v - gate_channel_p2e_v)) / 2
-let stress_bottoms = (gate_channel_p1_v + gate_channel_p2_v + abs(gate_channel_p1_v - gate_channel_p2_v)) / 2
-let max_gate_channel_v = (stress_pairs + stress_tops + abs(stress_pairs - stress_tops)) / 2
-let max_gate_channel_v = (max_gate_channel_v + stress_bottoms + abs(max_gate_channel_v - stress_bottoms)) / 2
+let stress_pairs = higher(higher(gate_channel_as_v, gate_channel_ax_v), higher(gate_channel_bs_v, gate_channel_bx_v))
+let stress_tops = higher(gate_channel_p1e_v, gate_channel_p2e_v)
+let stress_bottoms = higher(gate_channel_p1_v, gate_channel_p2_v)
+let max_gate_channel_v = higher(higher(stress_pairs, stress_tops), stress_bottoms)
 print max_gate_channel_v
 
 linearize v(bit) v(vdd)
