@@ -136,6 +136,21 @@ under 1 ns throughout. With the step grid the whole 160-period run reaches
 its end at all four corners in the sign-off run. No circuit change found so
 far removes the cause, so a netlist change can bring the stop back at another
 edge.
+Relative tolerance of the whole run
+-----------------------------------
+
+The whole run keeps Gear integration at reltol 1e-4. At 1e-3 (``make
+solver``, against the bits of the sign-off run at 84bf8f7, schematic) the run
+stopped at 38.79 us at ss_cold with the same collapse of the step, and at
+ff_hot it reached the end in a different state. There the bits differ from the
+fourth period on, 16 of the 40 bits after start-up differ, y1 swings to
+1.05 V and y2 to 1.10 V differential, and the demodulated amplitude is 3.69 %
+off. At tt and ss_hot every one of the 161 bits equals the 1e-4 run, with the
+same amplitude (0.167 % and 0.002 %). The 1e-3 runs took 1.66 times fewer
+time points (112,710 against 187,403 at tt), but their CPU time (3,532 to
+3,732 s) was taken on a machine loaded with twice as many runs as cores and
+cannot be compared with the sign-off figures.
+
 Resonator operating point with held switches
 --------------------------------------------
 
