@@ -45,7 +45,7 @@ let rising_low = -large
 let rising_high = large
 let falling_low = -large
 let falling_high = large
-let errors = 0
+let search_errors = 0
 
 let k = 0
 while k lt steps
@@ -66,7 +66,7 @@ while k lt steps
   meas tran bit2 find v(bit) at=6.745u
   meas tran bit3 find v(bit) at=9.245u
   if bit0 gt half or bit2 lt half
-    let errors = errors + 1
+    let search_errors = search_errors + 1
   end
   if bit1 gt half
     let rising_high = rising
@@ -109,16 +109,16 @@ meas tran bit3 find v(bit) at=9.245u
 meas tran bit5 find v(bit) at=14.245u
 meas tran bit7 find v(bit) at=19.245u
 if bit1 gt half or bit3 lt half or bit5 lt half or bit7 gt half
-  let errors = errors + 1
+  let search_errors = search_errors + 1
 end
 
 let comparator_offset_mv = 500*(rising + falling)
 let comparator_hysteresis_mv = 1000*(rising - falling)
 let resolution_uv = 1e6*(rising_high - rising_low)
-echo "errors = $&errors"
+echo "search_errors = $&search_errors"
 echo "resolution_uv = $&resolution_uv"
 echo "comparator_hysteresis_mv = $&comparator_hysteresis_mv"
-if errors eq 0
+if search_errors eq 0
   echo "comparator_offset_mv = $&comparator_offset_mv"
 end
 .endc

@@ -48,7 +48,7 @@ let select = v(g_as) + v(g_ax) - v(g_bs) - v(g_bx)
 * that took it
 let step = vector(5)
 let pair_a = vector(5)
-let errors = 0
+let sequence_errors = 0
 let k = 0
 while k lt 5
   let t_before = (k + 2)*2.5u + 1.265u
@@ -60,16 +60,17 @@ while k lt 5
   let step[k] = y_after - y_before
   let pair_a[k] = s gt 0
   if abs(s) lt 1
-    let errors = errors + 1
+    let sequence_errors = sequence_errors + 1
   end
   let k = k + 1
 end
 
 * The pair that takes packets 1, 3 and 5 is weighted 1/4, 1/2, 1/4 and the
-* other 1/2, 1/2. Both then sit at period 6 and have equal shares starting from
-* 0 and from -300 mV, so a linear drift and a level-dependent step cancel.
+* other 1/2, 1/2. Both are then centred on the third packet and start half
+* their steps from 0 and half from -300 mV, so a linear drift and a
+* level-dependent step cancel.
 if pair_a[0] eq pair_a[1] or pair_a[1] eq pair_a[2] or pair_a[2] eq pair_a[3] or pair_a[3] eq pair_a[4]
-  let errors = errors + 1
+  let sequence_errors = sequence_errors + 1
 end
 let odd = 0.25*step[0] + 0.5*step[2] + 0.25*step[4]
 let even = 0.5*step[1] + 0.5*step[3]
@@ -83,10 +84,10 @@ end
 let pair_mismatch_pct = 200*(step_a - step_b)/(step_a + step_b)
 let step_a_mv = 1000*step_a
 let step_b_mv = 1000*step_b
-echo "errors = $&errors"
+echo "sequence_errors = $&sequence_errors"
 echo "step_a_mv = $&step_a_mv"
 echo "step_b_mv = $&step_b_mv"
-if errors eq 0
+if sequence_errors eq 0
   echo "pair_mismatch_pct = $&pair_mismatch_pct"
 end
 .endc
