@@ -79,15 +79,16 @@ ci: test
 
 # Solver comparison, outside CI: the whole run at reltol 1e-3 at every corner
 # against the 1e-4 bits of the last sign-off run, and one 1e-4 run with the
-# sparse solver in place of KLU at the slowest corner.
+# sparse solver in place of KLU at the slowest corner. Their time-outs are
+# tripled, because they share the machine with each other.
 SOLVER_CORNERS := tt ss_cold ss_hot ff_hot
 SPARSE_CORNER ?= ss_cold
 REFERENCE ?= build/signoff/modulator/spec/modulator
 
 solver: build
 	@mkdir -p build/solver; \
-	sed 's/reltol=1e-4/reltol=1e-3/' $(CONFIG) > build/solver/modulator-reltol3.toml; \
-	sed 's/ klu"/ sparse"/' $(CONFIG) > build/solver/modulator-sparse.toml; \
+	sed -e '1i patience = 3' -e 's/reltol=1e-4/reltol=1e-3/' $(CONFIG) > build/solver/modulator-reltol3.toml; \
+	sed -e '1i patience = 3' -e 's/ klu"/ sparse"/' $(CONFIG) > build/solver/modulator-sparse.toml; \
 	grep -q 'reltol=1e-3' build/solver/modulator-reltol3.toml && grep -q ' sparse"' build/solver/modulator-sparse.toml || exit 1; \
 	for corner in $(SOLVER_CORNERS); do \
 	  signoff sim build/solver/modulator-reltol3.toml modulator --corner $$corner --out build/solver/reltol3-$$corner \

@@ -79,6 +79,42 @@ loses 0.108 % of its stored value a use, and resonator1 alone, with the far
 plates of Cg on vcm, keeps it within 0.05 % over eight uses (fitted -0.021 %
 a use), with no sign error in either.
 
+ota1 is drawn in KLayout from the kit's PCells by `layout/resonator1.py`
+(`make layout`) and takes 404.2 um by 154.3 um (62,375 um2). It passes the
+kit's KLayout DRC deck with no errors and matches its schematic in LVS, and
+its planted layout fault, a gate contact drawn on the first finger only, fails
+LVS. Extraction takes about 6 s. In `signoff run signoff/ota1.toml` the
+extracted DC gain is 74.5 dB (tt), 75.8 dB (ss_cold), 66.7 dB (ss_hot) and
+70.2 dB (ff_hot). Every testbench of `signoff/modulator.toml` and
+`signoff/resonator1.toml` simulates the extracted ota1, so the figures in the
+tables above that involve ota1 are extracted ota1 inside schematic blocks. The
+rest of resonator1 is not drawn yet. The layout is shown in
+`doc/ota1_layout.png` (written by `make layout_png`).
+
+Two parameters of the model come from five fixed-seed mismatch samples at tt
+(`signoff sim signoff/modulator.toml BENCH --corner tt --samples 5`, seeds 1
+to 5, schematic blocks on a12725c). They are printed rows that gate nothing,
+each with a second row that holds the testbench's own error count to zero.
+The comparator offset is the mean of the rising and falling thresholds, found
+by binary search at the summer's common mode and source impedance with the
+strobe edges of the clock generator. The pair figure compares the output step
+of resonator1 for the same 300 mV packet into pair A and into pair B. Each
+capacitor of a pair is one cap_cmim instance with m = 23, whose copies share
+one mismatch draw, so it varies as one 8 um unit and the figure is about
+4.8 times what separate drawn units will give.
+
+| Figure | Samples 1 to 5 | Mean | Standard deviation |
+|---|---|---|---|
+| comparator offset | -9.12, -7.67, 16.14, -2.93, 12.64 mV | 1.81 mV | 11.8 mV |
+| comparator hysteresis | -0.32 to -0.38 mV | | |
+| pair A against pair B, output step | 0.007, 0.094, -0.002, -0.125, 0.084 % | 0.012 % | 0.088 % |
+
+The summer weights u by about a quarter of its top-plate capacitance, so the
+offset counts about four times larger at the modulator input (47 mV, 7.8 % of
+full scale at one sigma). It is shaped by the loop like the quantization
+error and appears near DC in the bitstream, outside the band. Whether the
+SNDR row holds with it is for the model to show.
+
 The loop budget (`make budget`, model) gives a peak SQNR of 68.2 dB with Cg and
 63.8 dB without it, over 65536 samples. The noise transfer function that the
 capacitor ratios realize is plotted in `doc/ntf.png` (model, written by
@@ -119,7 +155,8 @@ with NumPy 2, so the budget script synthesizes the loop with NumPy and SciPy.
 | cells | leaf cells listed in sign-off: ota1, ota2, bootstrap_switch, booster, comparator, clock_gen |
 | blocks | parents included by the testbenches: resonator1, resonator2, summer, clock_tree, bias_split, modulator |
 | benches | ngspice testbenches |
+| layout | KLayout script that draws ota1 from the kit's PCells |
 | scripts | demodulator, loop budget, noise folding, noise testbench, ring check, run cost of a transient |
 | signoff | sign-off configurations (modulator, and ota1 and resonator1 for their drawn cells), locked limits and the pending list |
-| doc | design review, design notes |
+| doc | design review, design notes, layout and noise-transfer plots |
 | tests | pytest cases, planted faults |
