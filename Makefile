@@ -15,14 +15,22 @@ build: layout
 	for name in $(CONFIGS); do signoff validate signoff/$$name.toml || exit 1; done
 
 # drawn cells, from the kit's PCells
-layout: build/gds/ota1.gds
+layout: build/gds/ota1.gds build/gds/resonator1.gds build/schematic/bootstrap_switch.spice
 
-build/gds/ota1.gds: layout/resonator1.py
+build/gds/ota1.gds build/gds/resonator1.gds &: layout/resonator1.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/resonator1.py
 
+# The bootstrap switches drawn in resonator1 take their wiring from the
+# extraction, so the LVS of resonator1 reads the cell without its wire
+# estimates.
+build/schematic/bootstrap_switch.spice: cells/bootstrap_switch.spice
+	@mkdir -p build/schematic
+	sed '/^cw_/d' $< > $@
+
 layout_png: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/ota1.gds doc/ota1_layout.png
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/resonator1.gds doc/resonator1_layout.png
 
 test: build
 	$(PYTHON) -m pytest -q

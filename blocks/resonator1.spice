@@ -45,18 +45,4 @@ xpa vss ap1 ab1 ap2 ab2 sp sn outp outn g_as g_ax pair_switches
 xpb vss bp1 bb1 bp2 bb2 sp sn outp outn g_bs g_bx pair_switches
 
 xota vdd vss sp sn outp outn vcm ibias ota1
-
-* wire estimates, removed once drawn
-cw_sp sp vss 40f
-cw_sn sn vss 40f
-cw_tp tp vss 20f
-cw_tn tn vss 20f
-cw_bp bp vss 30f
-cw_bn bn vss 30f
-cw_outp outp vss 60f
-cw_outn outn vss 60f
-cw_ab1 ab1 vss 25f
-cw_ab2 ab2 vss 25f
-cw_bb1 bb1 vss 25f
-cw_bb2 bb2 vss 25f
 .ends resonator1
