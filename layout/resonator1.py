@@ -231,11 +231,28 @@ def arrange(nets):
     return order + quiet
 
 
+# Cg is about 5 fF, so any wire beside its bottom plates that runs from a
+# top plate adds to it: they go last, away from every signal
+ISOLATED = ["gp", "gn"]
+
+
+def spaced(nets):
+    """Every signal between two empty places, the quiet nets after them."""
+    order = []
+    for number, net in enumerate(net for net in nets if net in SIGNALS and net not in ISOLATED):
+        order += [net, f"~{number}"]
+    order += [net for net in nets if net not in SIGNALS]
+    for net in ISOLATED:
+        if net in nets:
+            order += [f"~{net}", net]
+    return order
+
+
 def table_of(band, side):
     return band.lower if side == "up" or band.shared else band.upper
 
 
-def plan_bands(rows, shared=()):
+def plan_bands(rows, shared=(), order=arrange):
     bands = [Band() for _ in range(len(rows) + 1)]
     for index in shared:
         bands[index].shared = True
@@ -246,10 +263,10 @@ def plan_bands(rows, shared=()):
         if row.tap:
             bands[index].tap = row.tap
     for band in bands:
-        band.lower = dict.fromkeys(arrange(list(band.lower)))
+        band.lower = dict.fromkeys(order(list(band.lower)))
         tap_net = band.tap[1] if band.tap else None
         upper = [net for net in band.upper if net != tap_net]
-        band.upper = dict.fromkeys(([tap_net] if tap_net in band.upper else []) + arrange(upper))
+        band.upper = dict.fromkeys(([tap_net] if tap_net in band.upper else []) + order(upper))
     return bands
 
 
@@ -281,7 +298,7 @@ def place_rows(rows, bands):
     return y
 
 
-def wire(canvas, rows, bands, trunk_origin=-2.0, extra=(), forced=(), tie_taps=False):
+def wire(canvas, rows, bands, trunk_origin=-2.0, extra=(), forced=(), tie_taps=False, order=arrange):
     """Draw the placed rows, their taps, stubs, tracks and trunks."""
 
     # devices
@@ -360,10 +377,11 @@ def wire(canvas, rows, bands, trunk_origin=-2.0, extra=(), forced=(), tie_taps=F
     for net, y, low, high in extra:
         tracks.setdefault(net, []).append((y, low, high))
     trunk_x = {}
-    for net in arrange([net for net, spans in tracks.items() if len(spans) > 1 or net in forced]):
-        if "~" in net:
+    for place, net in enumerate(order([net for net, spans in tracks.items() if len(spans) > 1 or net in forced])):
+        if "~" in net and order is arrange:
             raise RuntimeError("too few quiet trunks to separate the signal trunks")
-        trunk_x[net] = trunk_origin - TRUNK_PITCH * len(trunk_x)
+        if "~" not in net:
+            trunk_x[net] = trunk_origin - TRUNK_PITCH * place
     for net, spans in tracks.items():
         for y, low, high in spans:
             if net in trunk_x:
@@ -709,7 +727,7 @@ def draw_resonator1(canvas, ota1, ota1_size, ota1_ports):
         rows.append(row)
     shared = [first + r + 1 for r in range(1, array_rows - 1, 2)]
 
-    bands = plan_bands(rows, shared)
+    bands = plan_bands(rows, shared, order=spaced)
     place_rows(rows, bands)
     for index, band in enumerate(bands):
         band.span = rows[index].width() if index < len(rows) else 0.0
@@ -723,7 +741,7 @@ def draw_resonator1(canvas, ota1, ota1_size, ota1_ports):
         extra.append((OTA1_NETS.get(port, port), y + offset, x, x))
     forced = set(RESONATOR1_PORTS) | {net for net, *_ in extra}
     tracks, trunk_x = wire(canvas, rows, bands, trunk_origin=ota1.dbbox().left - 3.0, extra=extra, forced=forced,
-                           tie_taps=True)
+                           tie_taps=True, order=spaced)
 
     # wells of the pmos rows
     for index, row in enumerate(rows):

@@ -46,7 +46,8 @@ GAMMA = 2 / 3
 LOAD_FACTOR = 1.0
 CC1 = 1.5e-12
 
-Cap = namedtuple("Cap", "area perimeter")
+# wiring is the extracted coupling between the two plates, in pF
+Cap = namedtuple("Cap", "area perimeter wiring", defaults=(0.0,))
 
 
 def cmim(w, l, m=1):
@@ -54,11 +55,11 @@ def cmim(w, l, m=1):
 
 
 def picofarads(cap, corner="typ"):
-    return AREA_DENSITY * AREA_SCALE[corner] * cap.area + PERIMETER_DENSITY * cap.perimeter
+    return AREA_DENSITY * AREA_SCALE[corner] * cap.area + PERIMETER_DENSITY * cap.perimeter + cap.wiring
 
 
 def mean(caps):
-    return Cap(np.mean([c.area for c in caps]), np.mean([c.perimeter for c in caps]))
+    return Cap(*np.mean([tuple(c) for c in caps], axis=0))
 
 
 def rectangle(target):
@@ -122,8 +123,20 @@ def spice_number(text):
     return float(match.group(1)) * scale[match.group(2)]
 
 
+# An extracted netlist numbers its units, so they are told apart by the nets
+# of their plates, which keep the schematic's names.
+PLATES = {
+    ("tp", "bp"): ("cs", "p"), ("tn", "bn"): ("cs", "n"),
+    ("tp", "gp"): ("cg", "p"), ("tn", "gn"): ("cg", "n"),
+    ("ap1", "ab1"): ("cra", "p"), ("ap2", "ab2"): ("cra", "n"),
+    ("bp1", "bb1"): ("crb", "p"), ("bp2", "bb2"): ("crb", "n"),
+}
+PLATES_REVERSED = {(bottom, top): key for (top, bottom), key in PLATES.items()}
+
+
 def read_netlist(path):
-    """cap_cmim instances named x<name>_<p|n>[_suffix], summed per subcircuit, name and side."""
+    """cap_cmim instances named x<name>_<p|n>[_suffix], or extracted units and the wiring between
+    their plates, summed per subcircuit, name and side."""
     lines = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         if line.lstrip().startswith("+") and lines:
@@ -142,9 +155,18 @@ def read_netlist(path):
             group = tokens[1]
         elif tokens[0] == ".ends":
             group = Path(path).stem.lower()
+        elif tokens[0].startswith("c") and len(tokens) >= 4 and tuple(tokens[1:3]) in PLATES | PLATES_REVERSED:
+            key = {**PLATES, **PLATES_REVERSED}[tuple(tokens[1:3])]
+            old = groups.setdefault(group, {}).get(key, Cap(0, 0))
+            groups[group][key] = old._replace(wiring=old.wiring + spice_number(tokens[3]) * 1e12)
         elif tokens[0].startswith("x") and "cap_cmim" in tokens:
             match = re.fullmatch(r"x(\w+?)_([pn])(_\w*)?", tokens[0])
-            if not match:
+            plates = tuple(tokens[1:3])
+            if match:
+                key = match.group(1), match.group(2)
+            elif plates in PLATES:
+                key = PLATES[plates]
+            else:
                 continue
             params = dict(token.split("=", 1) for token in tokens if "=" in token)
             try:
@@ -152,7 +174,6 @@ def read_netlist(path):
                 m = spice_number(params.get("m", "1"))
             except (KeyError, ValueError) as error:
                 raise ValueError(f"{path} line {number}: {tokens[0]} needs numeric w and l ({error})")
-            key = match.group(1), match.group(2)
             old = groups.setdefault(group, {}).get(key, Cap(0, 0))
             groups[group][key] = Cap(*np.add(old, cmim(w, l, m)))
     return groups

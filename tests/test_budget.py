@@ -145,3 +145,15 @@ def test_command_line_with_a_noise_file(tmp_path):
     assert result.returncode == 0, result.stderr
     line = next(line for line in result.stdout.splitlines() if "OTA1" in line)
     assert "folded .noise estimate" in line
+
+
+def test_extracted_units_grouped_by_plates():
+    caps = capacitors_from_netlists([ROOT / "tests" / "cases" / "extracted_resonator1.spice"])
+    assert set(caps) == {"cs1", "cr1", "cg"}
+    assert value(caps, "cs1") == pytest.approx(2 * UNIT)
+    cg = 1.5e-3 * 1.655 * 1.865 + 40e-6 * 2 * (1.655 + 1.865)
+    assert caps["cg"]["p"].wiring == pytest.approx(1e-3)
+    assert caps["cg"]["n"].wiring == pytest.approx(2e-3)
+    assert value(caps, "cg") == pytest.approx(cg + 1.5e-3)
+    assert caps["cr1"]["p"].wiring == pytest.approx(0.2e-3)
+    assert value(caps, "cr1") == pytest.approx(UNIT + 0.1e-3)
