@@ -236,11 +236,11 @@ def arrange(nets):
 ISOLATED = ["gp", "gn"]
 
 
-def spaced(nets):
-    """Every signal between two empty places, the quiet nets after them."""
+def spaced(nets, gap=1):
+    """Every signal between empty places, the quiet nets after them."""
     order = []
     for number, net in enumerate(net for net in nets if net in SIGNALS and net not in ISOLATED):
-        order += [net, f"~{number}"]
+        order += [net] + [f"~{number}.{place}" for place in range(gap)]
     order += [net for net in nets if net not in SIGNALS]
     for net in ISOLATED:
         if net in nets:
@@ -741,7 +741,7 @@ def draw_resonator1(canvas, ota1, ota1_size, ota1_ports):
         extra.append((OTA1_NETS.get(port, port), y + offset, x, x))
     forced = set(RESONATOR1_PORTS) | {net for net, *_ in extra}
     tracks, trunk_x = wire(canvas, rows, bands, trunk_origin=ota1.dbbox().left - 3.0, extra=extra, forced=forced,
-                           tie_taps=True, order=spaced)
+                           tie_taps=True, order=lambda nets: spaced(nets, gap=2))
 
     # wells of the pmos rows
     for index, row in enumerate(rows):
