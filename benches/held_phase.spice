@@ -40,8 +40,9 @@ xsum vdd 0 inp inn y1p y1n y2p y2n vrefp vcm g_p1 g_p2 p2b qp qn summer
 * A held summing node sees only capacitors, so 100 Mohm is placed across each
 * active Cr (pair a, connected in both held phases). Its pole sits near 700 Hz
 * for resonator1, four decades below the crossover, and it makes no noise.
-rdc1p xres1.xcra_p.1 xres1.ab1 100meg noisy=0
-rdc1n xres1.xcra_n.1 xres1.ab2 100meg noisy=0
+* The drawn resonator1 has no xcra_p, so its resistors take the plates.
+rdc1p xres1.ap1 xres1.ab1 100meg noisy=0
+rdc1n xres1.ap2 xres1.ab2 100meg noisy=0
 rdc2p xres2.xcra_p.1 xres2.ab1 100meg noisy=0
 rdc2n xres2.xcra_n.1 xres2.ab2 100meg noisy=0
 

@@ -12,18 +12,15 @@ resonator1 loop gain with the switches held in a phase
 vvdd vdd 0 {vdd}
 .include benches/held_phase.spice
 
-* Middlebrook double injection. The differential probe sits across the series
-* resistance of the active feedback pair, where the resonator closes its loop,
-* antisymmetric on the two sides. The common-mode probe sits across the ota's
-* output resistors, which every common-mode path passes, symmetric.
-vdp xres1.xcra_p.1 xres1.ap1 dc 0 ac {dmv}
-vdn xres1.xcra_n.1 xres1.ap2 dc 0 ac {-dmv}
-idp 0 xres1.ap1 dc 0 ac {dmi}
-idn 0 xres1.ap2 dc 0 ac {-dmi}
-vcp xres1.xota.dp y1p dc 0 ac {cmv}
-vcn xres1.xota.dn y1n dc 0 ac {cmv}
-icp 0 y1p dc 0 ac {cmi}
-icn 0 y1n dc 0 ac {cmi}
+* Middlebrook double injection across the ota's output resistors, which every
+* path from the output to the summing nodes passes: antisymmetric on the two
+* sides for the differential loop, symmetric for the common-mode loop. The
+* drawn resonator1 has no single branch of a feedback pair, so the
+* differential probe can't sit in the pair.
+vcp xres1.xota.dp y1p dc 0 ac {cmv + dmv}
+vcn xres1.xota.dn y1n dc 0 ac {cmv - dmv}
+icp 0 y1p dc 0 ac {cmi + dmi}
+icn 0 y1n dc 0 ac {cmi - dmi}
 
 .control
 let pi = 3.14159265
@@ -45,8 +42,8 @@ alterparam dmv = 0
 alterparam dmi = 1
 reset
 ac dec 40 100 100meg
-let tv = -(ac1.v(xres1.xcra_p.1) - ac1.v(xres1.xcra_n.1)) / (ac1.v(xres1.ap1) - ac1.v(xres1.ap2))
-let id = i(vdp) - i(vdn)
+let tv = -(ac1.v(xres1.xota.dp) - ac1.v(xres1.xota.dn)) / (ac1.v(y1p) - ac1.v(y1n))
+let id = i(vcp) - i(vcn)
 let ti = -id / (id + 2)
 let dm_loop = (tv * ti - 1) / (tv + ti + 2)
 meas ac dm_crossover_hz when vdb(dm_loop)=0 fall=1
@@ -91,8 +88,8 @@ alterparam dmv = 0
 alterparam dmi = 1
 reset
 ac dec 40 100 100meg
-let tv = -(ac5.v(xres1.xcra_p.1) - ac5.v(xres1.xcra_n.1)) / (ac5.v(xres1.ap1) - ac5.v(xres1.ap2))
-let id = i(vdp) - i(vdn)
+let tv = -(ac5.v(xres1.xota.dp) - ac5.v(xres1.xota.dn)) / (ac5.v(y1p) - ac5.v(y1n))
+let id = i(vcp) - i(vcn)
 let ti = -id / (id + 2)
 let p1_loop = (tv * ti - 1) / (tv + ti + 2)
 meas ac p1_crossover_hz when vdb(p1_loop)=0 fall=1
