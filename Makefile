@@ -30,7 +30,7 @@ build/schematic/bootstrap_switch.spice: cells/bootstrap_switch.spice
 
 layout_png: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/ota1.gds doc/ota1_layout.png
-	$(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/resonator1.gds doc/resonator1_layout.png
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/resonator1.gds doc/resonator1_layout.png --width 600
 
 test: build
 	$(PYTHON) -m pytest -q

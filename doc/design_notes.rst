@@ -348,3 +348,96 @@ PCells missing outside the kit's KLayout path
 Without ``KLAYOUT_PATH`` pointing at the kit's KLayout folder, KLayout returns
 no cell for an IHP PCell and gives no error. The layout script stops on a
 missing PCell, and ``make layout`` sets the path.
+
+Layout of resonator1
+--------------------
+
+resonator1 is drawn by the same script as a cell ``resonator1`` that holds
+``ota1`` unchanged as a subcell, below the rest. Above ota1 lie the four
+delay resistors of the pair switches, one row each, then a row of NMOS
+switches (pairs a and b, top-plate, Cg and DAC NMOS), a row of bootstrap and
+gating NMOS, a row of PMOS on vdd, one short row for each bootstrap switch's
+PMOS on its own boosted well, the two bootstrap capacitors and the capacitor
+array on top. Every net with more than one track goes to a Metal3 trunk on the
+left, and the ports of ota1 are reached by Metal2 from those trunks.
+
+The array holds 11 by 15 units of 8 by 8 um: a ring of dummies, 112 active
+units and three inner dummies. Each group sits in point-symmetric pairs about
+the centre, and the odd groups (23 units) add one balanced triple near the
+centre. The two Cg capacitors take the slots beside the centre unit. Dummies
+have both plates on vss. Rows face each other in pairs, so that two rows
+share one band of tracks. The figures below come from ``signoff run
+signoff/resonator1.toml`` (DRC, LVS, extraction and ``resonator1_step`` on
+the extracted resonator1 at every corner).
+
+=================================== ==================================
+Figure                              Value
+=================================== ==================================
+Cell size                           481.2 by 655.7 um (315,530 um2)
+``signoff extract`` (resonator1)    7 s of wall time
+Settling, tt                        428.2 ns
+Settling, ss_cold                   393.3 ns
+Settling, ss_hot                    620.7 ns
+Settling, ff_hot                    580.0 ns
+=================================== ==================================
+
+The schematic figure at ss_hot is 571 ns. The settling row stays open,
+because the testbench also simulates the comparator, the clock generator,
+the booster and ota2, which have no layout yet.
+
+Wire estimates in the bootstrap switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+LVS refused resonator1 because cells/bootstrap_switch.spice holds two ideal
+wire estimates (cw_bot and cw_top). ``make layout`` writes a copy of the cell
+without them to ``build/schematic/bootstrap_switch.spice``, and resonator1
+lists that copy among its own schematic files, which LVS reads before the
+other cells. The estimates stay in the cell for resonator2.
+
+Trunks placed over those of ota1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first trunks of resonator1 started 3 um left of the leftmost port trunk
+of ota1, but ota1 has trunks further left, and sp, sn and the ota1 net pb
+were shorted. The trunks now start left of the bounding box of ota1.
+
+Latch-up distance in the switch rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With only a tap under each row, the devices lay up to 30 um from it, because
+the tracks of the row run between the tap and the devices (LU.a and LU.b). A
+short tap inside the row now follows every 12 um of devices, and its own pin
+ties it to the tap track.
+
+Pads and tie vias in the tap bands
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Source pads of neighbouring devices on one track were 0.05 um apart (M2.b),
+and the vias that tie a tap to its track overlapped pin vias (V1.a and V1.b).
+Pads of one net closer than the metal space are now joined, and a tie via
+is drawn only 1 um or more from every pin of the row.
+
+Top plate of Cg on TopMetal1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The top plate of the small Cg unit is 1.26 um wide on TopMetal1, under the
+1.64 um minimum where the stub did not cover it (TM1.a), and the stub lay
+1.06 um from the top-plate stub of the row above (TM1.b). The stub now covers
+the whole plate, and Cg sits where an upward unit has its top-plate stub.
+
+Cg grown by wiring
+~~~~~~~~~~~~~~~~~~
+
+Cg is 4.9 fF. In the first layout the trunk of its bottom plate gp ran 1.6 um
+from the trunk of tp for about 300 um, which added 11 fF between the plates of
+Cg. ``scripts/budget.py`` on the extracted netlist then gave zeros at 97,930
+and 102,070 Hz and a peak SQNR of 59.7 dB. The Cg bottom plates now go last
+in every band and trunk order, with an empty place before them, and Cg reads
+5.30 fF: zeros at 98,807 and 101,193 Hz against 98,845 and 101,155 Hz on the
+schematic, and a peak SQNR of 68.1 dB against 68.2 dB. Two empty trunk
+places now separate the signal trunks, which brought the coupling between tp
+and tn from 20.6 to 16.0 fF.
+
+The budget script had silently used the designed values for the extracted
+netlist, whose units are numbered. It now groups extracted units by the nets
+of their plates and adds the extracted wiring between the two plates.
