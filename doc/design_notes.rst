@@ -441,3 +441,58 @@ and tn from 20.6 to 16.0 fF.
 The budget script had silently used the designed values for the extracted
 netlist, whose units are numbered. It now groups extracted units by the nets
 of their plates and adds the extracted wiring between the two plates.
+
+Loop probes on the drawn resonator1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``resonator1_loop`` broke its differential loop across the 55 mOhm series
+resistance inside ``xcra_p``, and ``held_phase.spice`` tied each held summing
+node to the outputs through 100 MOhm from the same inner node. The drawn
+resonator1 has 23 separate units in place of ``xcra_p``, so the probe hung on a
+new node and the margin read 90 degrees at 704 Hz. The differential probe now
+sits across the output resistors of ota1, antisymmetric, together with the
+common-mode probe, and the 100 MOhm resistors take the plates (ap1 to ab1). On
+the schematic the differential margin at tt is unchanged (75.7 degrees at
+4.35 MHz).
+
+With the drawn resonator1 the held summing nodes then sat at 447 mV, 120 mV
+below the outputs, because about 1.5 nA leaks from them (0.3 nA on the
+schematic), and the common-mode margin read -5.8 degrees with the tail of ota1
+at 82 mV. The loop testbench adds 11 MOhm beside each 100 MOhm resistor,
+which holds the summing nodes at 577 mV. Its pole moves to about 7 kHz, more
+than two decades below both crossovers. The source of the extra leakage was
+not traced.
+
+Drawn resonator1 in the modulator configuration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+resonator1 is a drawn leaf cell of ``signoff/modulator.toml``, so every deck
+simulates its extracted netlist in place of ``blocks/resonator1.spice``. The
+figures below are from ``signoff sim signoff/modulator.toml BENCH --corner tt``
+on the extracted resonator1, and with ``--schematic``, where every cell comes
+from its schematic. The loop margins at the other corners are extracted.
+
+=============================== ================ ================
+Figure (tt)                     Extracted        Schematic
+=============================== ================ ================
+Settling (resonator1_step)      428.2 ns         249.5 ns
+Differential margin             63.7 deg         75.6 deg
+Differential crossover          3.32 MHz         4.37 MHz
+Common-mode margin              67.8 deg         70.8 deg
+Differential margin in p1       62.7 deg         77.4 deg
+Loss per use, alone (ring)      -0.015 %         RING_S
+Loss per use, coupled (ring)    0.407 %          PAIR_S
+=============================== ================ ================
+
+======== ====================== ======================
+Corner   Differential margin    Common-mode margin
+======== ====================== ======================
+ss_cold  72.7 deg               72.4 deg
+ss_hot   61.6 deg               66.9 deg
+ff_hot   55.5 deg               64.1 deg
+======== ====================== ======================
+
+At ff_hot the schematic gives 66.0 degrees, so the drawn resonator1 takes
+10.5 degrees of the differential margin there, against the 55 degree limit.
+The noise bench still simulates the schematic resonator1, because its own deck
+names nodes inside ota1 and the bootstrap switches as the schematic does.

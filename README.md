@@ -119,7 +119,8 @@ with NumPy 2, so the budget script synthesizes the loop with NumPy and SciPy.
 | cells | leaf cells listed in sign-off: ota1, ota2, bootstrap_switch, booster, comparator, clock_gen |
 | blocks | parents included by the testbenches: resonator1, resonator2, summer, clock_tree, bias_split, modulator |
 | benches | ngspice testbenches |
+| layout | the KLayout script that draws ota1 and resonator1 from the kit's PCells |
 | scripts | demodulator, loop budget, noise folding, noise testbench, ring check, run cost of a transient |
 | signoff | sign-off configurations (modulator, and ota1 and resonator1 for their drawn cells), locked limits and the pending list |
-| doc | design review, design notes |
+| doc | design review, design notes, layout pictures |
 | tests | pytest cases, planted faults |
