@@ -123,7 +123,7 @@ class Pin:
 class Row:
     """Devices in a line, gate heads up, source and drain strips down."""
 
-    def __init__(self, tap=None, clearance=ROW_CLEARANCE, lead=0.0, well=None):
+    def __init__(self, tap=None, clearance=ROW_CLEARANCE, lead=0.0, well=False):
         self.tap = tap
         self.clearance = clearance
         self.lead = lead
@@ -613,11 +613,11 @@ OTA1_PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias"]
 OTA1_NETS = {"inp": "sp", "inn": "sn"}
 
 
-def bootstrap_nmos(canvas, row, side, source, output):
+def bootstrap_nmos(canvas, row, side, signal, output):
     def net(name):
         return f"{name}_{side}"
-    switch_item(canvas, row, "nmos", 8, 0.13, source, net("gate"), output)
-    switch_item(canvas, row, "nmos", 2, 0.13, net("bot"), net("gate"), source)
+    switch_item(canvas, row, "nmos", 8, 0.13, signal, net("gate"), output)
+    switch_item(canvas, row, "nmos", 2, 0.13, net("bot"), net("gate"), signal)
     switch_item(canvas, row, "nmos", 0.5, 0.13, net("ctl"), "p1", net("bot"))
     switch_item(canvas, row, "nmos", 0.5, 0.13, net("ctl"), net("gate"), net("bot"))
     switch_item(canvas, row, "nmos", 0.5, 0.13, net("bot"), net("late"), "vss")
