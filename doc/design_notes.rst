@@ -480,8 +480,8 @@ Differential margin             63.7 deg         75.6 deg
 Differential crossover          3.32 MHz         4.37 MHz
 Common-mode margin              67.8 deg         70.8 deg
 Differential margin in p1       62.7 deg         77.4 deg
-Loss per use, alone (ring)      -0.015 %         RING_S
-Loss per use, coupled (ring)    0.407 %          PAIR_S
+Loss per use, alone (ring)      -0.015 %         0.018 %
+Loss per use, coupled (ring)    0.407 %          0.446 %
 =============================== ================ ================
 
 ======== ====================== ======================
@@ -496,3 +496,10 @@ At ff_hot the schematic gives 66.0 degrees, so the drawn resonator1 takes
 10.5 degrees of the differential margin there, against the 55 degree limit.
 The noise bench still simulates the schematic resonator1, because its own deck
 names nodes inside ota1 and the bootstrap switches as the schematic does.
+
+The mean loss of the drawn resonator1 alone is small, but its eight uses in
+``resonator1_ring`` alternate between +0.39 and -0.45 %, where the schematic
+gives +0.011 to +0.022 % at every use. That is the signature of pairs a and b
+differing by about 0.4 % as the drawn resonator1 transfers charge between
+them. The extracted plate-to-plate capacitances of the two pairs agree within
+0.1 %, and the cause was not traced.
