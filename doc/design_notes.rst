@@ -374,16 +374,17 @@ the extracted resonator1 at every corner).
 Figure                              Value
 =================================== ==================================
 Cell size                           481.2 by 655.7 um (315,530 um2)
-``signoff extract`` (resonator1)    7 s of wall time
+``signoff extract`` (resonator1)    about 6 s of wall time
 Settling, tt                        428.2 ns
 Settling, ss_cold                   393.3 ns
 Settling, ss_hot                    620.7 ns
 Settling, ff_hot                    580.0 ns
 =================================== ==================================
 
-The schematic figure at ss_hot is 571 ns. The settling row stays open,
-because the testbench also simulates the comparator, the clock generator,
-the booster and ota2, which have no layout yet.
+The pending list gave 571 ns at ss_hot for the schematic resonator1 around
+the drawn ota1. The settling row stays open, because the testbench also
+simulates the comparator, the clock generator, the booster and ota2, which
+have no layout yet.
 
 Wire estimates in the bootstrap switch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
