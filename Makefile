@@ -3,7 +3,7 @@ CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.t
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all build test check modulator budget plots signoff ci solver clean
+.PHONY: all build test check modulator budget plots signoff ci solver crossed clean
 
 all: build
 
@@ -90,6 +90,26 @@ solver: build
 	echo "sparse at $(SPARSE_CORNER)"; tail -n 30 build/solver/sparse-$(SPARSE_CORNER).log; \
 	$(PYTHON) scripts/compare_bits.py $(REFERENCE)/$(SPARSE_CORNER)/bits.txt build/solver/sparse-$(SPARSE_CORNER)/spec/modulator/$(SPARSE_CORNER)/bits.txt || status=1; \
 	exit $$status
+
+# Crossed corners, outside CI: every block testbench once at each corner that
+# scripts/crossed.py lists, two runs at a time, then the table. A run that
+# does not finish, a missed row or a failed testbench check fails the target.
+# CROSSED_BENCHES and CROSSED_CORNERS narrow a rerun (the locked corners are
+# in the same configuration).
+CROSSED_BENCHES ?= $(shell $(PYTHON) scripts/crossed.py benches)
+CROSSED_CORNERS ?= $(shell $(PYTHON) scripts/crossed.py corners)
+
+crossed: build
+	@mkdir -p build/crossed; \
+	$(PYTHON) scripts/crossed.py config build/crossed/modulator.toml && signoff validate build/crossed/modulator.toml || exit 1; \
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  rm -rf build/crossed/$$bench-$$corner build/crossed/$$bench-$$corner.log build/crossed/$$bench-$$corner.status; \
+	  echo $$bench $$corner; \
+	done; done | xargs -P 2 -L 1 sh -c \
+	  'signoff sim build/crossed/modulator.toml $$0 --corner $$1 --samples 0 -j 1 --out build/crossed/$$0-$$1 \
+	     > build/crossed/$$0-$$1.log 2>&1; echo $$? > build/crossed/$$0-$$1.status'; \
+	$(PYTHON) scripts/crossed.py table build/crossed --benches $(CROSSED_BENCHES) --corners $(CROSSED_CORNERS) \
+	  > build/crossed/table.md; status=$$?; cat build/crossed/table.md; exit $$status
 
 clean:
 	rm -rf build
