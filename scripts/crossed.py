@@ -30,6 +30,7 @@ SELF_CHECKS = {
     "clock_gen_start": {"sequence_errors": 0, "start_states": 4, "checked_periods": 28},
 }
 
+FIGURE = re.compile(r"^(\w+)=([-+.\w]+)$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (\S+) (\S+) \(([^)]*)\) at (\S+)")
 
 
@@ -56,16 +57,18 @@ def read_run(log_path, status_path, bench, corner):
         return run
 
     head = f"{bench} {corner}: "
+    messages = []
     for line in text.splitlines():
         if line.startswith(head):
-            for item in line[len(head):].split(", "):
-                name, separator, value = item.partition("=")
-                if not separator:
-                    continue
-                try:
-                    run["figures"][name.strip()] = float(value)
-                except ValueError:
-                    run["figures"][name.strip()] = math.nan
+            items = [FIGURE.match(item) for item in line[len(head):].split(", ")]
+            if all(items):
+                for item in items:
+                    try:
+                        run["figures"][item.group(1)] = float(item.group(2))
+                    except ValueError:
+                        run["figures"][item.group(1)] = math.nan
+            else:
+                messages.append(line[len(head):])
         match = ROW.match(line)
         if match:
             row, verdict, value, unit, limit, where = match.groups()
@@ -73,11 +76,10 @@ def read_run(log_path, status_path, bench, corner):
             if not verdict.startswith("met"):
                 run["failures"].append(f"row {row} {verdict}: {value} {unit} ({limit})")
 
-    if status != "0":
-        reason = [line for line in text.splitlines() if line.startswith(head)
-                  and "=" not in line[len(head):]]
-        run["failures"].append("the run did not finish" + (f": {reason[0][len(head):]}" if reason else
-                                                           f" (exit status {status})"))
+    if messages:
+        run["failures"].append(f"the run did not finish: {messages[0]}")
+    elif status != "0" and not run["failures"]:
+        run["failures"].append(f"the run did not finish (exit status {status})")
     elif not run["figures"]:
         run["failures"].append("the run printed no figure")
     for name, wanted in SELF_CHECKS.get(bench, {}).items():

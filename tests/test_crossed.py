@@ -56,6 +56,16 @@ def test_unfinished_run_fails(tmp_path, capsys):
     assert "the run did not finish: the measure vs1 found nothing" in capsys.readouterr().out
 
 
+def test_stop_message_is_no_figure(tmp_path, capsys):
+    record(tmp_path, "resonator1_step", "fs_cold",
+           "resonator1_step fs_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.29945e-06, "
+           "timestep = 1.25e-21: trouble with node \"vrefp\"\n", status=1)
+    assert table(tmp_path, ["resonator1_step"], ["fs_cold"], ROWS) == 1
+    output = capsys.readouterr().out
+    assert "| time" not in output
+    assert "resonator1_step at fs_cold: the run did not finish: ngspice: doAnalyses" in output
+
+
 def test_missing_record_fails(tmp_path, capsys):
     assert table(tmp_path, ["booster"], ["ss_cold_hv"], ROWS) == 1
     assert "booster at ss_cold_hv: no record of the run" in capsys.readouterr().out
