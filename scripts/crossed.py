@@ -30,6 +30,8 @@ SELF_CHECKS = {
     "clock_gen_start": {"sequence_errors": 0, "start_states": 4, "checked_periods": 28},
 }
 
+MORE = re.compile(r" and \d+ more$")
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 FIGURE = re.compile(r"^(\w+)=([-+.\w]+)$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (\S+) (\S+) \(([^)]*)\) at (\S+)")
 
@@ -46,6 +48,23 @@ def write_config(path, include):
     Path(path).write_text("\n".join(lines))
 
 
+def read_printed(path):
+    """Every figure that the testbench printed, where signoff shortened its own line."""
+    figures = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError:
+        return figures
+    for line in lines:
+        match = PRINTED.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures
+
+
 def read_run(log_path, status_path, bench, corner):
     """Figures, row verdicts and failures of one signoff sim run."""
     run = {"figures": {}, "rows": [], "failures": []}
@@ -60,7 +79,12 @@ def read_run(log_path, status_path, bench, corner):
     messages = []
     for line in text.splitlines():
         if line.startswith(head):
-            items = [FIGURE.match(item) for item in line[len(head):].split(", ")]
+            printed = line[len(head):]
+            more = MORE.search(printed)
+            if more:
+                printed = printed[:more.start()]
+                run["figures"].update(read_printed(Path(log_path).with_suffix("") / "spec" / bench / corner / "run.log"))
+            items = [FIGURE.match(item) for item in printed.split(", ")]
             if all(items):
                 for item in items:
                     try:

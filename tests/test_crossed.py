@@ -66,6 +66,18 @@ def test_stop_message_is_no_figure(tmp_path, capsys):
     assert "resonator1_step at fs_cold: the run did not finish: ngspice: doAnalyses" in output
 
 
+def test_shortened_line_read_from_the_run_log(tmp_path, capsys):
+    record(tmp_path, "comparator", "fs_hot", "comparator fs_hot: vsupply=1.08, ts0=1.2475e-06 and 2 more\n")
+    run_folder = tmp_path / "comparator-fs_hot" / "spec" / "comparator" / "fs_hot"
+    run_folder.mkdir(parents=True)
+    (run_folder / "run.log").write_text("ts0                 =  1.247501e-06\n"
+                                        "decisions = 8.0000000000e+00\nerrors = 2.0000000000e+00\n")
+    assert table(tmp_path, ["comparator"], ["fs_hot"], ROWS) == 1
+    output = capsys.readouterr().out
+    assert "| decisions | 8 |" in output
+    assert "errors = 2, expected 0" in output
+
+
 def test_missing_record_fails(tmp_path, capsys):
     assert table(tmp_path, ["booster"], ["ss_cold_hv"], ROWS) == 1
     assert "booster at ss_cold_hv: no record of the run" in capsys.readouterr().out
