@@ -90,7 +90,7 @@ def read_run(log_path, status_path, bench, corner):
                     try:
                         run["figures"][item.group(1)] = float(item.group(2))
                     except ValueError:
-                        run["figures"][item.group(1)] = math.nan
+                        run["figures"][item.group(1)] = item.group(2)
             else:
                 messages.append(line[len(head):])
         match = ROW.match(line)
@@ -116,6 +116,8 @@ def read_run(log_path, status_path, bench, corner):
 
 
 def number(value):
+    if isinstance(value, str):
+        return value
     if math.isnan(value):
         return "nan"
     return f"{value:.4g}"
