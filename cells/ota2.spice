@@ -40,8 +40,8 @@ xmr1 xp vcm cs vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 xmr2 xn vcm cs vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xra outp ocm vss rppd w=0.5u l=384u b=9 ; 2 Mohm, loads the output less than the second stage
 xrb outn ocm vss rppd w=0.5u l=384u b=9
-xca ocm outp cap_cmim w=11.2u l=11.2u ; keeps the sense flat against the sense gate and resistor capacitance
-xcb ocm outn cap_cmim w=11.2u l=11.2u
+xca ocm outp cap_cmim w=13.6u l=13.6u ; keeps the sense flat against the sense gate and resistor capacitance
+xcb ocm outn cap_cmim w=13.6u l=13.6u
 xrcm ocm cmg vss rppd w=0.5u l=2u b=0
 
 * second stage
