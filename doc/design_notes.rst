@@ -278,3 +278,104 @@ the output, because the output-side switch, whose channel charge follows the
 output voltage, opened while the summing-side switch still conducted. The
 output-side gates now follow the select through about 200 kOhm of rppd, so the
 summing side opens first, and the loss is 0.11 % a use at tt.
+
+Common-mode margin of resonator2 with bcs capacitors
+----------------------------------------------------
+
+At ss_hot_bcs (ss, 1.08 V, 85 C, bcs passives) the common-mode margin of
+resonator2 with p2 held was 52.9 degrees against the 55-degree row, where
+ss_hot with wcs passives gives 60.9. The bcs corner takes 10 % off every MIM
+capacitor, so the Miller capacitors move the crossover up while the sense
+capacitors of ota2 (xca, xcb) lose ground against the gate and resistor
+capacitance of the sense node, the pole that once cost ota1 its margin. The
+sense capacitors load each output in the differential mode, so they trade
+common-mode margin for differential margin:
+
+=============  ===================  =================  ===================
+xca, xcb       common-mode margin   differential       p1 differential
+               (row)                margin (row)       margin
+=============  ===================  =================  ===================
+11.2 um        52.9 deg             64.9 deg           59.2 deg
+13.6 um        58.9 deg             62.6 deg           56.6 deg
+14.4 um        60.4 deg             61.8 deg           55.7 deg
+16 um          62.8 deg             60.1 deg           53.8 deg
+=============  ===================  =================  ===================
+
+The sense capacitors are now 13.6 um squares. With them the resonator2 margins
+at the locked corners are 72.2, 78.4, 70.0 and 65.8 degrees differential and
+72.7, 75.3, 66.3 and 68.7 degrees common-mode (tt, ss_cold, ss_hot, ff_hot),
+against 75.0, 81.6, 72.7, 68.3 and 67.2, 70.6, 60.9, 62.5 before. All figures
+are schematic figures from ``resonator2_loop`` (``make crossed`` with the
+locked corners added). The noise estimate, the resonator2 ring and the whole
+modulator were not rerun with the new capacitors.
+
+Booster start-up during the supply ramp
+---------------------------------------
+
+The resonator settling testbench stopped at fs_cold (fs, 1.08 V, -40 C) at
+1.2995 us with "timestep too small", although it holds every step under
+1 ns. The clock is high for the whole supply ramp, so the boosters of p1 and
+p1e see their bottom plates rise with vdd while the precharge device holds
+their top plates at vcm. The boost capacitor charges the wrong way, the output
+device never opens, and g_p1 and g_p1e stay at 0.14 and 0.28 V through the
+first p1 while p1 is at 1.08 V. When the clock falls, the top plates drop to
+-0.33 and -0.17 V, which forward-biases the source-to-well junctions of the
+precharge and output devices. The run stopped when p2e began to rise, with
+both top plates still below ground. This is the same start-up event that the
+whole-modulator notes describe (top plates at 0.07 to 0.16 V at the first
+edges after the ramp). The ss_cold_hv run of the 0.8 V step testbench stopped
+at 1.3043 us, at the same edge, but it was not traced.
+
+The booster was not changed. A clamp that keeps the top plate from falling
+below ground (an NMOS diode from vcm, as tried on the first cut) removed only
+some of the stops then. Any change to the booster must be rerun with the
+switch, booster, bootstrap and clock tree testbenches and both resonator
+transient testbenches at every corner.
+
+Stops of the 0.8 V step testbench
+---------------------------------
+
+``resonator1_p1step`` lets the step grow to 10 ns and has no step grid. It
+stopped with "timestep too small" at five of the eight crossed corners:
+sf_cold at 0.64 us, ss_cold_hv at 1.30 us, sf_hot at 6.30 us, ff_cold_wcs at
+12.53 us and ss_hot_bcs at 13.80 us. These are the stops of the
+whole-modulator notes, a Newton iterate that turns NaN where a clock edge
+falls within one long step. The step grid of the modulator and ring
+testbenches (steps under 1 ns for 52 ns after each clock edge) is the known
+remedy, but it was not tried on this testbench. The stop at 1.30 us falls on
+the edge of the booster start-up above.
+
+Held operating point of resonator2 at fs_cold and ss_cold_hv
+-------------------------------------------------------------
+
+``resonator2_loop`` solves the operating point again, by source stepping from
+its nodesets, before each of its analyses, seven times in a run. At fs_cold
+the second search failed and at ss_cold_hv the seventh, although the first solution of
+the same run converged with the same netlist (summing-node common mode 564 mV
+at both corners). The failure is in the testbench's search, not in ota2.
+signoff voids a run with an ngspice error, so the resonator2 rows are not
+judged at these corners. At ss_cold_hv the p2 margins were printed before the
+failing search (79.8 degrees differential, 74.8 degrees common-mode). ``resonator1_loop``, which
+solves the same held point, completes at every crossed corner. Solving the
+held point once for each phase and reusing it would remove the repeated
+search, and was not tried.
+
+ota1 at the crossed corners
+---------------------------
+
+ota1 was not changed, because its cell is being drawn. Its gain row holds at
+every crossed corner (66.7 dB at worst, ss_hot_bcs), and so do the resonator1
+rows, but three figures fall outside what the locked corners showed:
+
+* At ff_cold_wcs the operating point of ``ota1_ac`` fails. Gmin stepping and
+  source stepping both fail and the transient fallback stops, with ngspice
+  first naming the sense gate node cmg of one copy as singular. ``ota1_dc``
+  at the same corner converges.
+* The cascode of the first stage leaves saturation where the thresholds are
+  lowest: VDS - VDSAT is -37 mV at ff_cold_wcs and -4 mV at fs_cold
+  (``ota1_dc``), against 33 mV at ff_hot. The cause was not traced.
+* The common-mode margin of ``ota1_ac`` with the p1 load is 48.5 degrees at
+  ss_cold_hv, against 70.3 degrees at ss_cold. The low-frequency common-mode
+  loop gain of that testbench is only 35 to 37 dB at both slow cold corners,
+  and its crossover drops to 84 to 107 kHz. The common-mode row of
+  resonator1 (p2 held) is 74.2 degrees at ss_cold_hv.

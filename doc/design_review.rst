@@ -204,3 +204,93 @@ BENCH --corner CORNER`` unless stated otherwise.
      - The testbench holds the far plates of Cg on vcm, and a second run
        checks the coupled pair against the loop model.
      - ``resonator1_ring`` in ``make check``.
+
+Crossed corners
+---------------
+
+The four locked corners (tt, ss_cold, ss_hot, ff_hot) hold supply and
+temperature together with process. ``make crossed`` runs each block testbench
+once, outside CI, at eight further corners within the specification's ranges,
+chosen where a crossing can break what the locked corners do not. Every
+crossed corner keeps the references of the locked corners (vrefp 0.9 V, vrefn
+0.3 V, vcm 0.6 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 8 8 10 52
+
+   * - Corner
+     - Process
+     - Supply
+     - Temp.
+     - Passives
+     - Reason
+   * - ss_cold_hv
+     - ss
+     - 1.32 V
+     - -40 C
+     - wcs
+     - Slow and cold at the high supply. The boosted gates reach vcm + vdd
+       while the thresholds are highest, the logic is fast against the RC
+       delays of the clock generator, and the OTA tails have the least
+       headroom with the most on the loads.
+   * - ff_hot_lv
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+     - Fast and hot at the low supply. Leakage is highest and drive lowest
+       (booster and bootstrap droop), and the second-stage VGS is lowest,
+       which squeezes the input device and its cascode.
+   * - ff_cold_wcs
+     - ff
+     - 1.32 V
+     - -40 C
+     - wcs
+     - Fast and cold, and fast transistors against slow passives. The
+       thresholds are lowest, so the cascodes have the least headroom, and
+       the fastest gates meet the longest RC delays and the largest Miller
+       capacitors.
+   * - ss_hot_bcs
+     - ss
+     - 1.08 V
+     - 85 C
+     - bcs
+     - Slow transistors against fast passives. The slowest second stages
+       meet the smallest Miller and sense capacitors and nulling resistors,
+       the case of least phase margin, and the slowest gates meet the
+       shortest RC delays.
+   * - sf_cold, sf_hot
+     - sf
+     - 1.08 V
+     - -40 C, 85 C
+     - typical
+     - Slow NMOS against fast PMOS at both temperature ends and the low
+       supply: the NMOS input pairs and switches against the PMOS loads,
+       mirrors and booster precharge, and the logic thresholds of the clock
+       generator and the StrongARM.
+   * - fs_cold, fs_hot
+     - fs
+     - 1.08 V
+     - -40 C, 85 C
+     - typical
+     - The opposite skew, at the same points. The passives stay typical so
+       that the skew alone shows.
+
+Fast and cold with bcs passives is not run. Each run is ``signoff sim
+build/crossed/modulator.toml BENCH --corner CORNER --samples 0``, where the
+generated configuration includes ``signoff/modulator.toml`` and adds the
+crossed corners. The target prints every figure of every testbench, judges
+the rows of the specification that hold at every corner (ota1 gain,
+resonator1 settling, both margins of both resonators) and the testbench's own
+checks (comparator decision errors, pair select sequence errors), and fails on
+a run that does not finish. The long testbenches (modulator, the rings,
+noise) are not run at these corners.
+
+The results below are schematic figures from ``make crossed`` at commit
+COMMIT_RUN, except the ota2 figures, which come from the rerun of ``ota2_ac``
+and ``resonator2_loop`` after the ota2 change (commit COMMIT_OTA2, ``make
+crossed CROSSED_BENCHES="ota2_ac resonator2_loop"`` with the locked corners
+added). A dash is a run that did not finish.
+
+RESULTS_TABLE

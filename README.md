@@ -37,7 +37,10 @@ across both stages.
 Every figure below is a schematic figure from the sign-off run of the present
 netlists (`signoff run signoff/modulator.toml`, as `make ci` runs it) unless the
 run is named otherwise. None comes from an extracted layout yet, and the model
-is not built yet.
+is not built yet. The resonator2 margins come from `resonator2_loop` after the
+change to the ota2 sense capacitors (`make crossed` with the locked corners
+added). The noise estimate, the resonator2 ring and the whole modulator have
+not been rerun since that change.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -48,8 +51,8 @@ is not built yet.
 | resonator1 settling of a 300 mV step | at most 800 ns | 343 ns | 311 ns | 571 ns | 374 ns | met |
 | resonator1 differential margin, p2 held | at least 55 deg | 73.2 deg | 82.8 deg | 69.7 deg | 63.5 deg | met |
 | resonator1 common-mode margin, p2 held | at least 55 deg | 69.8 deg | 73.6 deg | 66.7 deg | 66.9 deg | met |
-| resonator2 differential margin, p2 held | at least 55 deg | 75.0 deg | 81.6 deg | 72.7 deg | 68.3 deg | met |
-| resonator2 common-mode margin, p2 held | at least 55 deg | 67.2 deg | 70.6 deg | 60.9 deg | 62.5 deg | met |
+| resonator2 differential margin, p2 held | at least 55 deg | 72.2 deg | 78.4 deg | 70.0 deg | 65.8 deg | met |
+| resonator2 common-mode margin, p2 held | at least 55 deg | 72.7 deg | 75.3 deg | 66.3 deg | 68.7 deg | met |
 | in-band input noise, an estimate | at most 40 uVrms | 30.5 | 25.5 | 31.9 | 36.3 uVrms | met |
 | model SNDR, model agreement, decimation filter | | | | | | not built, pending |
 
@@ -73,7 +76,7 @@ step under 1 ns for 52 ns after each clock edge, where longer steps made
 ngspice stop (design notes).
 
 The settling of the 300 mV step is held to steps under 1 ns in its testbench.
-The p1-held margins are 63.3 to 81.9 degrees (resonator1) and 64.7 to 82.2
+The p1-held margins are 63.3 to 81.9 degrees (resonator1) and 61.7 to 78.4
 degrees (resonator2). In the ring testbenches at tt (`make check`) resonator2
 loses 0.108 % of its stored value a use, and resonator1 alone, with the far
 plates of Cg on vcm, keeps it within 0.05 % over eight uses (fitted -0.021 %
@@ -100,7 +103,9 @@ sign-off and the checks, against the 30-minute aim.
 
 `make test` runs the Python tests, `make check` the pair-sequence testbenches
 of both resonators and of the clock generator, and `make budget` prints the
-loop and noise budget.
+loop and noise budget. `make crossed` runs every block testbench once at eight
+crossed corners outside CI, two runs at a time, in about two and a half hours
+of wall time (doc/design_review.rst).
 
 The project needs the sign-off command `signoff`, installed on the machine.
 It judges every row of the specification at every corner, one configuration
