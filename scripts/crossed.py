@@ -111,7 +111,7 @@ def read_run(log_path, status_path, bench, corner):
         if value is None:
             run["failures"].append(f"{name} not printed")
         elif value != wanted:
-            run["failures"].append(f"{name} = {value:g}, expected {wanted}")
+            run["failures"].append(f"{name} = {number(value)}, expected {wanted}")
     return run
 
 
