@@ -316,12 +316,13 @@ The resonator settling testbench stopped at fs_cold (fs, 1.08 V, -40 C) at
 1.2995 us with "timestep too small", although it holds every step under
 1 ns. The clock is high for the whole supply ramp, so the boosters of p1 and
 p1e see their bottom plates rise with vdd while the precharge device holds
-their top plates at vcm. The boost capacitor charges the wrong way, the output
-device never opens, and g_p1 and g_p1e stay at 0.14 and 0.28 V through the
-first p1 while p1 is at 1.08 V. When the clock falls, the top plates drop to
--0.33 and -0.17 V, which forward-biases the source-to-well junctions of the
-precharge and output devices. The run stopped when p2e began to rise, with
-both top plates still below ground. This is the same start-up event that the
+their top plates near vcm (0.66 and 0.78 V at 1.2 us). The boost capacitor
+charges the wrong way, the output device barely opens, and g_p1 and g_p1e
+reach only 0.14 and 0.28 V in the first p1 while p1 is at 1.08 V. When the
+clock falls (1.2725 us), the top plates drop to -0.37 and -0.29 V, which
+forward-biases the source-to-well junctions of the precharge and output
+devices. The run stopped when p2e began to rise, with both top plates still
+below ground (-0.22 and -0.09 V). This is the same start-up event that the
 whole-modulator notes describe (top plates at 0.07 to 0.16 V at the first
 edges after the ramp). The ss_cold_hv run of the 0.8 V step testbench stopped
 at 1.3043 us, at the same edge, but it was not traced.

@@ -287,10 +287,39 @@ checks (comparator decision errors, pair select sequence errors), and fails on
 a run that does not finish. The long testbenches (modulator, the rings,
 noise) are not run at these corners.
 
-The results below are schematic figures from ``make crossed`` at commit
-COMMIT_RUN, except the ota2 figures, which come from the rerun of ``ota2_ac``
-and ``resonator2_loop`` after the ota2 change (commit COMMIT_OTA2, ``make
-crossed CROSSED_BENCHES="ota2_ac resonator2_loop"`` with the locked corners
-added). A dash is a run that did not finish.
+The results below are schematic figures from ``make crossed``, started at
+commit d4ae7e3. The ota2 and resonator2 figures come from the rerun of
+``ota2_ac`` and ``resonator2_loop`` after the change to the ota2 sense
+capacitors (commit d144166, ``make crossed CROSSED_BENCHES="ota2_ac
+resonator2_loop"`` with the locked corners added), and the resonator1
+testbenches, which load resonator1 with resonator2, ran with the former
+capacitors. A dash is a run that did not finish.
 
 RESULTS_TABLE
+
+Every figure outside the list below meets its row or its testbench check. The
+comparator made no decision error, and the pair selects kept their sequence
+from every start state. The smallest switch series pole is 6.0 times the
+crossover (ss_hot_bcs), and the boosted gates stay within 1.44 V of the
+channel in the switch testbench at 1.32 V.
+
+The failures, each with its cause in the design notes:
+
+* resonator2 missed its common-mode row at ss_hot_bcs with 52.9 degrees.
+  Larger sense capacitors in ota2 give 58.9 degrees, and the row holds at
+  every other corner (Common-mode margin of resonator2 with bcs capacitors).
+* The settling testbench stopped at fs_cold at 1.2995 us, after a booster
+  start-up in which the clock is high through the supply ramp (Booster
+  start-up during the supply ramp). Not fixed.
+* The 0.8 V step testbench stopped at five crossed corners, with steps up to
+  10 ns and no step grid (Stops of the 0.8 V step testbench). Not fixed.
+* The held operating point of ``resonator2_loop`` failed in a repeated search
+  at fs_cold and ss_cold_hv (Held operating point of resonator2 at fs_cold
+  and ss_cold_hv). Not fixed.
+* ota1 findings, not fixed because its cell is being drawn: the operating
+  point of ``ota1_ac`` fails at ff_cold_wcs, the cascode leaves saturation at
+  ff_cold_wcs and fs_cold, and the p1 common-mode margin of ``ota1_ac`` is
+  48.5 degrees at ss_cold_hv (ota1 at the crossed corners).
+
+Each run that still fails stands in the pending list as
+crossed_BENCH_CORNER.
