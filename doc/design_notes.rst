@@ -333,18 +333,20 @@ some of the stops then. Any change to the booster must be rerun with the
 switch, booster, bootstrap and clock tree testbenches and both resonator
 transient testbenches at every corner.
 
-Stops of the 0.8 V step testbench
----------------------------------
+Stops of the testbenches with 10 ns steps
+-----------------------------------------
 
-``resonator1_p1step`` lets the step grow to 10 ns and has no step grid. It
-stopped with "timestep too small" at five of the eight crossed corners:
-sf_cold at 0.64 us, ss_cold_hv at 1.30 us, sf_hot at 6.30 us, ff_cold_wcs at
-12.53 us and ss_hot_bcs at 13.80 us. These are the stops of the
-whole-modulator notes, a Newton iterate that turns NaN where a clock edge
-falls within one long step. The step grid of the modulator and ring
-testbenches (steps under 1 ns for 52 ns after each clock edge) is the known
-remedy, but it was not tried on this testbench. The stop at 1.30 us falls on
-the edge of the booster start-up above.
+``resonator1_p1step`` and ``clock_tree`` let the step grow to 10 ns and have
+no step grid. ``resonator1_p1step`` stopped with "timestep too small" at five
+of the eight crossed corners: sf_cold at 0.64 us, ss_cold_hv at 1.30 us,
+sf_hot at 6.30 us, ff_cold_wcs at 12.53 us and ss_hot_bcs at 13.80 us.
+``clock_tree`` stopped at fs_cold at 8.80 us, 26 ns after a falling clock edge.
+These are the stops of the whole-modulator notes, a Newton iterate that turns
+NaN where a clock edge falls within one long step. The step grid of the
+modulator and ring testbenches (steps under 1 ns for 52 ns after each clock
+edge) is the known remedy, but it was not tried on these testbenches, and the
+stops were not traced further. The stop at 1.30 us falls on the edge of the
+booster start-up above.
 
 Held operating point of resonator2 at fs_cold and ss_cold_hv
 -------------------------------------------------------------

@@ -293,9 +293,47 @@ commit d4ae7e3. The ota2 and resonator2 figures come from the rerun of
 capacitors (commit d144166, ``make crossed CROSSED_BENCHES="ota2_ac
 resonator2_loop"`` with the locked corners added), and the resonator1
 testbenches, which load resonator1 with resonator2, ran with the former
-capacitors. A dash is a run that did not finish.
+capacitors. A run that did not finish is marked stop.
 
-RESULTS_TABLE
+===========================================================  ==========  =========  ===========  ==========  =======  ======  =======  ======
+Figure                                                       ss_cold_hv  ff_hot_lv  ff_cold_wcs  ss_hot_bcs  sf_cold  sf_hot  fs_cold  fs_hot
+===========================================================  ==========  =========  ===========  ==========  =======  ======  =======  ======
+ota1 DC gain (row, at least 60 dB)                           79.4        68.8       71.8         66.7        76.1     68.0    75.7     68.9
+ota1 cascode VDS - VDSAT, mV                                 80          46         -37          167         53       135     -4       77
+ota1 tail VDS - VDSAT, mV                                    73          130        145          58          91       76      127      112
+ota1 p2 differential margin (ota1_ac), deg                   85.5        59.2       stop         57.4        76.2     63.8    77.3     64.6
+ota1 p1 differential margin (ota1_ac), deg                   81.5        55.7       stop         53.4        74.5     60.9    75.3     62.0
+ota1 p1 common-mode margin (ota1_ac), deg                    48.5        61.7       stop         58.5        67.9     63.2    69.8     64.8
+ota2 DC gain (ota2_ac), dB                                   73.5        61.2       68.3         57.8        70.0     61.2    71.4     62.2
+ota2 p1 differential margin (ota2_ac), deg                   77.6        58.6       82.4         55.0        72.7     61.6    75.8     63.5
+ota2 common-mode margin (ota2_ac), deg                       77.4        67.1       80.5         64.9        74.2     69.5    74.4     70.5
+resonator1 settling of 300 mV (row, at most 800 ns), ns      301         395        260          643         254      494     stop     458
+resonator1 settling of the 0.8 V p1 step, ns                 stop        359        stop         stop        stop     stop    209      394
+resonator1 differential margin (row, at least 55 deg)        84.1        62.8       86.0         60.0        79.1     66.1    80.1     67.1
+resonator1 common-mode margin (row, at least 55 deg)         74.2        65.9       78.3         60.5        71.7     66.1    73.2     68.2
+resonator1 p1 differential margin, deg                       81.9        62.2       79.5         58.4        79.1     66.3    79.4     67.5
+resonator2 differential margin (row, at least 55 deg)        stop        66.0       86.2         62.6        75.6     67.5    stop     69.1
+resonator2 common-mode margin (row, at least 55 deg)         stop        66.8       81.6         58.9        74.2     66.8    stop     69.6
+resonator2 p1 differential margin, deg                       stop        61.4       86.2         56.6        74.9     63.5    stop     65.6
+boosted switch, highest on-resistance, Ohm                   588         988        473          1548        1526     1313    1155     1047
+switch series pole over a 4 MHz crossover                    15.8        9.4        19.6         6.0         6.1      7.1     8.1      8.9
+boosted gate to channel, V                                   1.44        1.19       1.44         1.20        1.20     1.20    1.20     1.20
+booster level over vcm + vdd                                 0.956       0.941      0.953        0.946       0.949    0.950   0.949    0.949
+booster droop over a phase, mV                               1.7         6.7        4.4          1.8         1.6      2.3     2.0      3.2
+bootstrap switch, highest on-resistance, Ohm                 79          130        78           146         124      139     113      128
+bootstrap tracking error, mV                                 0.17        0.21       0.19         0.16        0.21     0.22    0.11     0.14
+bootstrap highest oxide voltage, V                           1.27        1.02       1.24         1.04        1.04     1.04    1.04     1.04
+comparator decision errors of 8 (testbench check)            0           0          0            0           0        0       0        0
+comparator delay at 0.5 mV, ns                               0.84        0.73       0.46         1.48        1.49     1.16    1.24     0.88
+clock boundary gap, ns                                       16.6        10.7       14.9         12.9        13.7     12.7    16.1     15.3
+clock mid gap, ns                                            16.7        11.7       16.1         12.8        15.8     15.7    13.8     13.6
+strobe after p1e falls, ns                                   14.7        10.4       14.1         11.5        14.2     13.9    12.6     12.1
+strobe before p2 rises, ns                                   17.7        12.7       17.2         13.9        17.0     17.1    14.7     14.7
+new pair select on before p1, ns                             4.1         2.3        3.8          2.5         3.0      2.8     3.6      3.3
+pair select sequence errors of 28 periods (testbench check)  0           0          0            0           0        0       0        0
+clock tree supply current, uA                                1.71        1.75       2.32         1.25        1.33     1.53    stop     1.47
+clock tree time points per us                                325         295        327          293         305      300     stop     296
+===========================================================  ==========  =========  ===========  ==========  =======  ======  =======  ======
 
 Every figure outside the list below meets its row or its testbench check. The
 comparator made no decision error, and the pair selects kept their sequence
@@ -311,8 +349,9 @@ The failures, each with its cause in the design notes:
 * The settling testbench stopped at fs_cold at 1.2995 us, after a booster
   start-up in which the clock is high through the supply ramp (Booster
   start-up during the supply ramp). Not fixed.
-* The 0.8 V step testbench stopped at five crossed corners, with steps up to
-  10 ns and no step grid (Stops of the 0.8 V step testbench). Not fixed.
+* The 0.8 V step testbench stopped at five crossed corners and the clock
+  tree testbench at fs_cold, both with steps up to 10 ns and no step grid
+  (Stops of the testbenches with 10 ns steps). Not fixed.
 * The held operating point of ``resonator2_loop`` failed in a repeated search
   at fs_cold and ss_cold_hv (Held operating point of resonator2 at fs_cold
   and ss_cold_hv). Not fixed.

@@ -104,7 +104,7 @@ sign-off and the checks, against the 30-minute aim.
 `make test` runs the Python tests, `make check` the pair-sequence testbenches
 of both resonators and of the clock generator, and `make budget` prints the
 loop and noise budget. `make crossed` runs every block testbench once at eight
-crossed corners outside CI, two runs at a time, in about two and a half hours
+crossed corners outside CI, two runs at a time, in about two hours
 of wall time (doc/design_review.rst).
 
 The project needs the sign-off command `signoff`, installed on the machine.
