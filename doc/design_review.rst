@@ -345,7 +345,7 @@ The failures, each with its cause in the design notes:
 
 * resonator2 missed its common-mode row at ss_hot_bcs with 52.9 degrees.
   Larger sense capacitors in ota2 give 58.9 degrees, and the row holds at
-  every other corner (Common-mode margin of resonator2 with bcs capacitors).
+  every other corner where it was measured (Common-mode margin of resonator2 with bcs capacitors).
 * The settling testbench stopped at fs_cold at 1.2995 us, after a booster
   start-up in which the clock is high through the supply ramp (Booster
   start-up during the supply ramp). Not fixed.
