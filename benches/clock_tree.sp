@@ -9,6 +9,10 @@ ccm vcm 0 1n
 vclk clk_src 0 pulse(0 {vdd} 20n 5n 5n 1.245u 2.5u)
 rclk clk_src clk 50
 
+* zero sources whose corners hold the step under 1 ns after each clock edge,
+* as in the modulator testbench
+.include benches/step_grid.spice
+
 xtree vdd 0 vcm clk p1 p2 p2b strobe g_p1 g_p1e g_p2 g_p2e g_as g_bs g_ax g_bx clock_tree
 
 * switch gates of each group

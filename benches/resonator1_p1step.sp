@@ -10,6 +10,10 @@ resonator1 settling of a 0.8 V reconnection step
 vvdd vdd 0 pwl(0 0 1u {vdd})
 .include benches/resonator_env.spice
 
+* zero sources whose corners hold the step under 1 ns after each clock edge,
+* as in the modulator testbench
+.include benches/step_grid.spice
+
 * the resonators with their real loads, the loop opened after the comparator
 xres1 vdd 0 inp inn y2p y2n vrefp vrefn vcm ib1 p1 p2 bit bitb
 + g_p1 g_p1e g_p2 g_p2e g_as g_bs g_ax g_bx y1p y1n resonator1

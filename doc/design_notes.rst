@@ -151,6 +151,12 @@ time points (112,710 against 187,403 at tt), but their CPU time (3,532 to
 3,732 s) was taken on a machine loaded with twice as many runs as cores and
 cannot be compared with the sign-off figures.
 
+The same run with the sparse solver in place of KLU at ss_cold, with the
+drawn ota1 and the schematic resonator1, stopped at 102.5 us with the step
+collapsed (node vcm named), so the divergence described above is not
+particular to KLU. An earlier sparse run on the schematic ota1 was ended by
+its 80-minute time-out on the loaded machine before it reached the end.
+
 Resonator operating point with held switches
 --------------------------------------------
 
