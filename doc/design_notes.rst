@@ -591,9 +591,11 @@ sf_hot at 6.30 us, ff_cold_wcs at 12.53 us and ss_hot_bcs at 13.80 us.
 These are the stops of the whole-modulator notes, a Newton iterate that turns
 NaN where a clock edge falls within one long step. The step grid of the
 modulator and ring testbenches (steps under 1 ns for 52 ns after each clock
-edge) is the known remedy, but it was not tried on these testbenches, and the
-stops were not traced further. The stop at 1.30 us falls on the edge of the
-booster start-up above.
+edge) was then added to both testbenches. With it both complete at the four
+locked corners and at ss_cold_hv, ff_cold_wcs, ss_hot_bcs, sf_cold, sf_hot and
+fs_cold (``make crossed CROSSED_BENCHES="resonator1_p1step clock_tree"`` at
+7eafa0e, drawn resonator1, schematic elsewhere), with the 0.8 V step settled
+in 233 to 744 ns (744 ns at ss_hot_bcs).
 
 Held operating point of resonator2 at fs_cold and ss_cold_hv
 -------------------------------------------------------------

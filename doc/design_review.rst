@@ -183,7 +183,13 @@ BENCH --corner CORNER`` unless stated otherwise.
        and its extraction too slow for CI.
      - serious
      - Cg is one small cap_cmim per side at the centre of the array.
-     - The layout is not drawn yet. The item stands in the pending list.
+     - ``signoff run signoff/resonator1.toml``: the drawn array of 165 units
+       (112 active) passes DRC and LVS and extracts in about 6 s. The budget
+       script on the extracted resonator1 puts the zeros at 98,807 and
+       101,193 Hz (98,845 and 101,155 Hz from the schematic ratios), with
+       Cg at 5.30 fF and a peak SQNR of 68.06 dB (model on extracted ratios).
+       A first routing that ran the Cg bottom-plate trunk beside the top-plate
+       trunk made Cg about 16 fF and 59.7 dB (design notes).
    * - R15
      - The model fault that removes Cg leaves 63.8 dB, too near the 64 dB row
        to be a dependable catch.
@@ -351,7 +357,9 @@ The failures, each with its cause in the design notes:
   start-up during the supply ramp). Not fixed.
 * The 0.8 V step testbench stopped at five crossed corners and the clock
   tree testbench at fs_cold, both with steps up to 10 ns and no step grid
-  (Stops of the testbenches with 10 ns steps). Not fixed.
+  (Stops of the testbenches with 10 ns steps). With the step grid both
+  complete at every locked and crossed corner that was rerun (the stops marked
+  in the table above are the runs without it).
 * The held operating point of ``resonator2_loop`` failed in a repeated search
   at fs_cold and ss_cold_hv (Held operating point of resonator2 at fs_cold
   and ss_cold_hv). Not fixed.
