@@ -524,7 +524,16 @@ The mean loss of the drawn resonator1 alone is small, but its eight uses in
 gives +0.011 to +0.022 % at every use. That is the signature of pairs a and b
 differing by about 0.4 % as the drawn resonator1 transfers charge between
 them. The extracted plate-to-plate capacitances of the two pairs agree within
-0.1 %, and the cause was not traced.
+0.1 %, and ``resonator1_pairs`` finds the transfers into a and b within
+0.05 % on the drawn resonator1. The alternation grows at the other corners
+to +-0.29 % (ss_cold), +-0.21 % (ss_hot) and +-0.9 % (ff_hot)
+(``resonator1_ring`` at 187bafd). A value that flips sign at every use and
+gains the same charge each time alternates this way. The extracted netlist
+couples y2p to bb1, the output-side plate of pair b, by 4.35 fF, against
+0.03 fF to bb2, because their trunks lie side by side. That is about 0.19 % of
+Cr, so the motion of y2 reaches the value parked in pair b alone. The fix is a
+trunk order that parts the two, as was done for Cg. It is not made yet, and no
+rerun has shown that this coupling accounts for the whole alternation.
 
 Common-mode margin of resonator2 with bcs capacitors
 ----------------------------------------------------
