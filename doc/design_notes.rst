@@ -530,9 +530,9 @@ to +-0.29 % (ss_cold), +-0.21 % (ss_hot) and +-0.9 % (ff_hot)
 (``resonator1_ring`` at 187bafd). A value that flips sign at every use and
 gains the same charge each time alternates this way. The extracted netlist
 couples y2p to bb1, the output-side plate of pair b, by 4.35 fF, against
-0.03 fF to bb2, because their trunks lie side by side. That is about 0.19 % of
+0.03 fF to bb2. Where in the drawing this coupling sits was not found. It is about 0.19 % of
 Cr, so the motion of y2 reaches the value parked in pair b alone. The fix is a
-trunk order that parts the two, as was done for Cg. It is not made yet, and no
+routing that parts the two nets, as was done for Cg. It is not made yet, and no
 rerun has shown that this coupling accounts for the whole alternation.
 
 Common-mode margin of resonator2 with bcs capacitors
