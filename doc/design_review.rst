@@ -150,9 +150,10 @@ BENCH --corner CORNER`` unless stated otherwise.
        notes).
      - ``modulator`` at every corner in sign-off. The run reaches the end at
        all four corners, with a demodulated amplitude error of 0.002 to
-       0.174 % and 69.6 uW at tt (sign-off run, schematic). The comparison at
-       reltol 1e-3 and the run with the sparse solver are not made yet and
-       stand in the pending list.
+       0.174 % and 69.6 uW at tt (sign-off run, schematic). ``make solver``:
+       at reltol 1e-3 the run stops at 38.8 us at ss_cold and ends in a
+       different state at ff_hot, so the run keeps 1e-4. The sparse solver
+       stopped at 102.5 us at ss_cold, which stands in the pending list.
    * - R12
      - With the switches held in p2, the operating point of the loop and noise
        benches came from ngspice's transient fallback, 50.2 degrees of
