@@ -124,16 +124,17 @@ BENCH --corner CORNER`` unless stated otherwise.
      - minor
      - The strobe is delayed from the fall of p1e by more than the turn-off
        of the top-plate switches at ss_cold.
-     - ``clock_gen`` prints the strobe delay after p1e falls. With the present clock generator the strobe rises 12.5 ns (tt), 17.3 ns (ss_cold) and 9.8 ns (ff_hot) after p1e falls, and 12.2 ns or more before p2 rises (``clock_gen`` at each corner, schematic). The measurement of the disturbance itself is not built yet and stands in the pending list.
+     - ``clock_gen`` prints the strobe delay after p1e falls. With the present clock generator the strobe rises 12.5 ns (tt), 17.3 ns (ss_cold) and 9.8 ns (ff_hot) after p1e falls, and 12.2 ns or more before p2 rises (``clock_gen`` at each corner, schematic). ``modulator`` prints the departure of u and y1 at the fall of p1e from a line through their values 8 and 4 ns earlier: 103 and 112 uV (tt), 100 and 175 uV (ss_cold), over the 50 uV aim (sign-off run of f222803, extracted resonator1). The figure holds the edge of p1e itself, which is not yet separated from the strobe, and the item stands in the pending list.
    * - R10
      - The CPU budget assumed an unmeasured 8 minutes per 160-cycle run.
      - minor
      - Mismatch runs use the short OTA gain bench. The tt run time is
        measured.
      - ``modulator`` prints cpu_s, time_points and newton_iterations. The
-       whole run takes 2,774 to 2,849 s of CPU at the four corners with about
-       185,000 time points (sign-off run, schematic), so it misses the
-       15-minute aim by three times. The time points gather in the 50 ns
+       whole run took 2,774 to 2,849 s of CPU at the four corners with about
+       185,000 time points on the schematic, and takes 4,541 to 4,780 s with
+       the drawn resonator1 (sign-off run of f222803), so it misses the
+       15-minute aim by five times. The time points gather in the 50 ns
        after each clock edge, where each gate transition of the clock tree
        and the switches costs 50 to 60 points at reltol 1e-4. The miss
        stands in the pending list.
@@ -175,10 +176,12 @@ BENCH --corner CORNER`` unless stated otherwise.
        boosted switch group are measured. The kick itself is not reduced.
      - ``modulator`` prints y1 and y2 at the falls of p1e and p2e and
        continuously, and the highest gate-to-channel voltage of each switch
-       group. At ff_hot y1 peaks at 0.319 V at the sampling instants and
-       0.620 V in the kick, and the highest gate-to-channel voltage is
-       1.542 V, 8 mV under the bound (sign-off run, schematic). At tt it
-       reaches 1.607 V in the first periods after power-up, in a 60 us run.
+       group. On the schematic resonator1 the highest gate-to-channel
+       voltage at ff_hot was 1.542 V. With the drawn resonator1 y1 peaks at
+       0.318 V at the sampling instants and 0.519 V in the kick at ff_hot,
+       but a p1 bottom-plate switch sees 1.595 V at 2.55 us, in the first
+       periods after power-up, over the 1.55 V aim (sign-off run of f222803).
+       The miss stands in the pending list.
    * - R14
      - A unit as small as Cg would make the capacitor array four times larger
        and its extraction too slow for CI.

@@ -34,89 +34,124 @@ across both stages.
 
 ## Results
 
-Every figure below is a schematic figure from the sign-off run of the present
-netlists (`signoff run signoff/modulator.toml`, as `make ci` runs it) unless the
-run is named otherwise. None comes from an extracted layout yet, and the model
-is not built yet. The resonator2 margins come from `resonator2_loop` after the
-change to the ota2 sense capacitors (`make crossed` with the locked corners
-added). The noise estimate, the resonator2 ring and the whole modulator have
-not been rerun since that change.
+Every figure below comes from the sign-off run of a fresh clone at f222803
+(`bash .ci/run`, which runs `signoff run` on each configuration) unless the run
+is named otherwise. ota1 and resonator1 are drawn, so every testbench of
+`signoff/modulator.toml` simulates their extracted netlists (capacitance
+only), and the other blocks as schematics with estimated wire loads. The noise
+estimate is the exception: its own decks still use the schematic resonator1
+around the extracted ota1. The model is not built yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| demodulated amplitude error | at most 2 % | 0.167 % | 0.101 % | 0.002 % | 0.174 % | met |
-| power | at most 100 uW (stretch 60 uW) | 69.6 uW | | | | met (stretch missed) |
-| ota1 DC gain | at least 60 dB | 74.9 dB | 76.1 dB | 67.2 dB | 71.8 dB | met |
-| ota1 DC gain, 5 mismatch samples | at least 60 dB | 74.7 dB worst | | | | met |
-| resonator1 settling of a 300 mV step | at most 800 ns | 343 ns | 311 ns | 571 ns | 374 ns | met |
-| resonator1 differential margin, p2 held | at least 55 deg | 73.2 deg | 82.8 deg | 69.7 deg | 63.5 deg | met |
-| resonator1 common-mode margin, p2 held | at least 55 deg | 69.8 deg | 73.6 deg | 66.7 deg | 66.9 deg | met |
-| resonator2 differential margin, p2 held | at least 55 deg | 72.2 deg | 78.4 deg | 70.0 deg | 65.8 deg | met |
-| resonator2 common-mode margin, p2 held | at least 55 deg | 72.7 deg | 75.3 deg | 66.3 deg | 68.7 deg | met |
-| in-band input noise, an estimate | at most 40 uVrms | 30.5 | 25.5 | 31.9 | 36.3 uVrms | met |
+| demodulated amplitude error | at most 2 % | 0.213 % | 0.002 % | 0.087 % | 0.207 % | met |
+| power | at most 100 uW (stretch 60 uW) | 70.2 uW | | | | met (stretch missed) |
+| ota1 DC gain | at least 60 dB | 74.5 dB | 75.8 dB | 66.7 dB | 70.2 dB | met |
+| resonator1 settling of a 300 mV step | at most 800 ns | 428 ns | 393 ns | 621 ns | 580 ns | met |
+| resonator1 differential margin, p2 held | at least 55 deg | 63.7 deg | 72.7 deg | 61.6 deg | 55.5 deg | met |
+| resonator1 common-mode margin, p2 held | at least 55 deg | 67.8 deg | 72.4 deg | 66.9 deg | 64.1 deg | met |
+| resonator2 differential margin, p2 held | at least 55 deg | 71.8 deg | 77.9 deg | 69.7 deg | 65.5 deg | met |
+| resonator2 common-mode margin, p2 held | at least 55 deg | 72.5 deg | 76.9 deg | 66.1 deg | 68.5 deg | met |
+| in-band input noise, an estimate | at most 40 uVrms | 30.7 uVrms | 25.7 uVrms | 32.1 uVrms | 36.5 uVrms | met |
 | model SNDR, model agreement, decimation filter | | | | | | not built, pending |
+
+ota1's gain in five fixed-seed mismatch samples at tt is 74.50 to 74.73 dB (extracted,
+at least 60 dB). signoff labels a figure schematic while any cell that its
+testbench simulates has no layout, which is why the resonator1 settling row
+stays open in `signoff/resonator1.toml` although every corner meets it there
+on the extracted resonator1 (428, 393, 621 and 580 ns).
 
 The whole-modulator run starts from power-up, feeds a -6 dBFS carrier at
 fs/4 through 1 kOhm per side, and demodulates the 128 bits after 32 start-up
-periods. It gives these further figures (sign-off run, schematic):
+periods. It gives these further figures (sign-off run, extracted resonator1
+and ota1):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| demodulated amplitude (0.300 V applied) | 0.2995 V | 0.2997 V | 0.3000 V | 0.3005 V |
-| supply power | 69.6 uW | 53.8 uW | 58.3 uW | 86.7 uW |
-| y1 differential peak at the sampling instants, continuous | 0.299 V, 0.613 V | 0.301 V, 0.558 V | 0.334 V, 0.608 V | 0.319 V, 0.620 V |
-| y2 differential peak at the sampling instants, continuous | 0.307 V, 0.346 V | 0.309 V, 0.349 V | 0.293 V, 0.328 V | 0.265 V, 0.292 V |
-| highest gate-to-channel voltage of a boosted switch | 1.607 V | 1.541 V | 1.406 V | 1.542 V |
-| CPU, time points | 2,783 s, 187,403 | 2,849 s, 184,257 | 2,774 s, 181,654 | 2,832 s, 186,559 |
+| demodulated amplitude (0.300 V applied) | 0.3006 V | 0.3000 V | 0.2997 V | 0.3006 V |
+| supply power | 70.2 uW | 54.3 uW | 58.8 uW | 87.5 uW |
+| y1 differential peak at the sampling instants, continuous | 0.320 V, 0.523 V | 0.334 V, 0.484 V | 0.298 V, 0.501 V | 0.318 V, 0.519 V |
+| y2 differential peak at the sampling instants, continuous | 0.265 V, 0.294 V | 0.302 V, 0.337 V | 0.316 V, 0.351 V | 0.256 V, 0.282 V |
+| highest gate-to-channel voltage of a boosted switch | 1.572 V | 1.512 V | 1.377 V | 1.595 V |
+| disturbance of u and y1 at the sampling instant | 103 uV, 112 uV | 100 uV, 175 uV | 84 uV, 132 uV | 71 uV, 116 uV |
+| CPU, time points | 4,713 s, 194,356 | 4,780 s, 194,347 | 4,544 s, 186,915 | 4,541 s, 191,540 |
 
 The continuous peak of y1 is the kick of the charge transfer at the start of
-p2. The gate bound of 1.55 V applies at ff_hot. Each run takes about
-46 minutes of CPU against the 15-minute aim, and the testbench holds the
-step under 1 ns for 52 ns after each clock edge, where longer steps made
-ngspice stop (design notes).
+p2. The gate bound of 1.55 V applies at ff_hot. The disturbance figures are
+the departure of u and y1 at the fall of p1e from a line through their values
+8 and 4 ns earlier, over 16 periods (design review R9). Each run takes
+4,541 to 4,780 s (76 to 80 minutes) of CPU against the 15-minute aim, and the testbench holds the step under
+1 ns for 52 ns after each clock edge, where longer steps made ngspice stop
+(design notes). The sign-off and the checks of `bash .ci/run` took 4,822 s of wall time
+on 8 cores, against the 30-minute aim.
 
-The settling of the 300 mV step is held to steps under 1 ns in its testbench.
-The p1-held margins are 63.3 to 81.9 degrees (resonator1) and 61.7 to 78.4
-degrees (resonator2). In the ring testbenches at tt (`make check`) resonator2
-loses 0.108 % of its stored value a use, and resonator1 alone, with the far
-plates of Cg on vcm, keeps it within 0.05 % over eight uses (fitted -0.021 %
-a use), with no sign error in either.
+The ring testbenches store one packet and let it circulate for eight uses.
+The loss per use, fitted over all uses, is the model's pole-loss parameter
+(`signoff sim` of `resonator1_ring` and `resonator2_ring` at 187bafd, tt from
+the checks of the sign-off run):
 
-ota1 is drawn in KLayout from the kit's PCells by `layout/resonator1.py`
-(`make layout`) and takes 404.2 um by 154.3 um (62,375 um2). It passes the
-kit's KLayout DRC deck with no errors and matches its schematic in LVS, and
-its planted layout fault, a gate contact drawn on the first finger only, fails
-LVS. Extraction takes about 6 s. In `signoff run signoff/ota1.toml` the
-extracted DC gain is 74.5 dB (tt), 75.8 dB (ss_cold), 66.7 dB (ss_hot) and
-70.2 dB (ff_hot). Every testbench of `signoff/modulator.toml` and
-`signoff/resonator1.toml` simulates the extracted ota1, so the figures in the
-tables above that involve ota1 are extracted ota1 inside schematic blocks. The
-rest of resonator1 is not drawn yet. The layout is shown in
-`doc/ota1_layout.png` (written by `make layout_png`).
+| Loss per use | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| resonator1 alone, far plates of Cg on vcm | -0.015 % | -0.006 % | 0.008 % | -0.015 % |
+| resonator1 coupled to resonator2 through Cg | 0.407 % | 0.418 % | 0.408 % | 0.404 % |
+| resonator2 | 0.112 % | 0.109 % | 0.241 % | 0.152 % |
+
+The coupled figure holds the Cg term that splits the zeros (the loop model
+gives 0.466 % at tt). The drawn resonator1 alternates from use to use by 0.2
+to 0.9 % about its mean, where the schematic gives under 0.03 %. The extracted
+netlist couples y2p to one plate of pair B by 4.35 fF, which is not yet
+routed apart (pending, design notes).
+
+ota1 and resonator1 are drawn in KLayout from the kit's PCells by
+`layout/resonator1.py` (`make layout`), which places the devices in rows and
+writes its own wiring. ota1 is a subcell of resonator1 and keeps its own
+layout for its gain testbench. The array holds 11 by 15 units of 8 um
+cap_cmim: 112 active units for Cs1 and both feedback pairs, a ring of
+dummies and three inner dummies, with the two small Cg capacitors beside the
+centre. Both cells pass the kit's KLayout DRC deck with no error and match
+their schematics in LVS (`signoff run signoff/ota1.toml` ends in SIGNOFF PASS,
+`signoff/resonator1.toml` in SIGNOFF OPEN for the settling row above). The
+planted layout fault, a gate contact drawn on the first finger only, fails
+LVS.
+
+| Cell | Size | Area | Extraction | Wiring capacitance |
+|---|---|---|---|---|
+| ota1 | 404.2 by 154.3 um | 62,375 um2 | about 6 s | 1,665 fF |
+| resonator1 | 481.2 by 655.7 um | 315,526 um2 | about 6 s | 5,011 fF |
+
+On the extracted ratios the budget script puts the noise zeros at 98,807 and
+101,193 Hz and gives 68.06 dB of peak SQNR (model), against 68.18 dB from the
+schematic ratios. The layouts are shown in `doc/ota1_layout.png` and
+`doc/resonator1_layout.png` (written by `make layout_png`).
 
 Two parameters of the model come from five fixed-seed mismatch samples at tt
-(`signoff sim signoff/modulator.toml BENCH --corner tt --samples 5`, seeds 1
-to 5, schematic blocks on a12725c). They are printed rows that gate nothing,
-each with a second row that holds the testbench's own error count to zero.
-The comparator offset is the mean of the rising and falling thresholds, found
-by binary search at the summer's common mode and source impedance with the
-strobe edges of the clock generator. The pair figure compares the output step
-of resonator1 for the same 300 mV packet into pair A and into pair B. Each
-capacitor of a pair is one cap_cmim instance with m = 23, whose copies share
-one mismatch draw, so it varies as one 8 um unit and the figure is about
-4.8 times what separate drawn units will give.
+(seeds 1 to 5). They are printed rows that gate nothing, each with a second
+row that holds the testbench's own error count to zero. The comparator offset
+is the mean of the rising and falling thresholds, found by binary search at
+the summer's common mode and source impedance with the strobe edges of the
+clock generator. The pair figure compares the output step of resonator1 for
+the same 300 mV packet into pair A and into pair B, on the drawn array of
+separate units.
 
 | Figure | Samples 1 to 5 | Mean | Standard deviation |
 |---|---|---|---|
-| comparator offset | -9.12, -7.67, 16.14, -2.93, 12.64 mV | 1.81 mV | 11.8 mV |
-| comparator hysteresis | -0.32 to -0.38 mV | | |
-| pair A against pair B, output step | 0.007, 0.094, -0.002, -0.125, 0.084 % | 0.012 % | 0.088 % |
+| comparator offset (schematic) | -9.12, -7.67, 16.14, -2.93, 12.64 mV | 1.81 mV | 11.8 mV |
+| pair A against pair B, output step (extracted array) | -0.008, -0.041, -0.004, 0.001, -0.043 % | -0.019 % | 0.021 % |
 
 The summer weights u by about a quarter of its top-plate capacitance, so the
-offset counts about four times larger at the modulator input (47 mV, 7.8 % of
-full scale at one sigma). It is shaped by the loop like the quantization
-error and appears near DC in the bitstream, outside the band. Whether the
-SNDR row holds with it is for the model to show.
+offset counts about four times larger at the modulator input. It is shaped by
+the loop like the quantization error and appears near DC in the bitstream,
+outside the band. Whether the SNDR row holds with it is for the model to show.
+
+The block testbenches also ran once at eight crossed corners outside CI
+(`make crossed`, design review). resonator2's common-mode margin missed at
+ss, 1.08 V, 85 C with bcs passives (52.9 degrees), and larger sense capacitors
+in ota2 gave 58.9 degrees. Four runs still fail there and stand in the
+pending list.
+
+The whole run keeps reltol 1e-4 (`make solver`). At 1e-3 it stopped at
+38.8 us at ss_cold and ended in another state at ff_hot, and the sparse
+solver stopped at 102.5 us at ss_cold (design notes).
 
 The loop budget (`make budget`, model) gives a peak SQNR of 68.2 dB with Cg and
 63.8 dB without it, over 65536 samples. The noise transfer function that the
@@ -133,9 +168,9 @@ make modulator     # the whole modulator at tt, prints the demodulated amplitude
 bash .ci/run       # installs what is missing, then builds, tests and signs off (make ci)
 ```
 
-The whole-modulator run takes about 46 minutes of CPU at each corner, and
-`bash .ci/run` on a clean clone took 3,340 s of wall time on 8 cores for the
-sign-off and the checks, against the 30-minute aim.
+The whole-modulator run takes 76 to 80 minutes of CPU at each corner with the
+drawn resonator1, and `bash .ci/run` on a clean clone took 4,822 s of wall
+time on 8 cores for the sign-off and the checks, against the 30-minute aim.
 
 `make test` runs the Python tests, `make check` the pair-sequence testbenches
 of both resonators and of the clock generator, and `make budget` prints the
@@ -146,7 +181,7 @@ of wall time (doc/design_review.rst).
 The project needs the sign-off command `signoff`, installed on the machine.
 It judges every row of the specification at every corner, one configuration
 at a time (`signoff/modulator.toml`, `signoff/ota1.toml` and
-`signoff/resonator1.toml`, the last two for the cells to be drawn). The last
+`signoff/resonator1.toml`, the last two for the drawn cells). The last
 line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failure stands in `signoff/pending` with its reason.
 
