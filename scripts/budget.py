@@ -131,7 +131,7 @@ PLATES = {
     ("ap1", "ab1"): ("cra", "p"), ("ap2", "ab2"): ("cra", "n"),
     ("bp1", "bb1"): ("crb", "p"), ("bp2", "bb2"): ("crb", "n"),
 }
-PLATES_REVERSED = {(bottom, top): key for (top, bottom), key in PLATES.items()}
+PLATES_EITHER_WAY = {**PLATES, **{(bottom, top): key for (top, bottom), key in PLATES.items()}}
 
 
 def read_netlist(path):
@@ -155,8 +155,8 @@ def read_netlist(path):
             group = tokens[1]
         elif tokens[0] == ".ends":
             group = Path(path).stem.lower()
-        elif tokens[0].startswith("c") and len(tokens) >= 4 and tuple(tokens[1:3]) in PLATES | PLATES_REVERSED:
-            key = {**PLATES, **PLATES_REVERSED}[tuple(tokens[1:3])]
+        elif tokens[0].startswith("c") and len(tokens) >= 4 and tuple(tokens[1:3]) in PLATES_EITHER_WAY:
+            key = PLATES_EITHER_WAY[tuple(tokens[1:3])]
             old = groups.setdefault(group, {}).get(key, Cap(0, 0))
             groups[group][key] = old._replace(wiring=old.wiring + spice_number(tokens[3]) * 1e12)
         elif tokens[0].startswith("x") and "cap_cmim" in tokens:
