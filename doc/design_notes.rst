@@ -640,3 +640,17 @@ rows, but three figures fall outside what the locked corners showed:
   loop gain of that testbench is only 35 to 37 dB at both slow cold corners,
   and its crossover drops to 84 to 107 kHz. The common-mode row of
   resonator1 (p2 held) is 74.2 degrees at ss_cold_hv.
+
+Gate stress and sampling disturbance with the drawn resonator1
+--------------------------------------------------------------
+
+With the drawn resonator1 the sign-off run of f222803 put 1.595 V from gate to
+channel on a p1 bottom-plate switch at ff_hot, at 2.55 us in the first
+periods after power-up, where the schematic resonator1 gave 1.542 V against
+the 1.55 V aim. The same run measured u and y1 departing 71 to 175 uV at the
+fall of p1e from a line through their values 8 and 4 ns earlier, against the
+50 uV of design review R9. Neither cause is traced yet. The gate figure comes
+from the power-up transient, when the boosted gates are already up and the
+plates are not yet settled. The disturbance figure holds the p1e edge
+itself, which the measure does not separate from the strobe. Both stand in
+the pending list.
