@@ -649,8 +649,6 @@ channel on a p1 bottom-plate switch at ff_hot, at 2.55 us in the first
 periods after power-up, where the schematic resonator1 gave 1.542 V against
 the 1.55 V aim. The same run measured u and y1 departing 71 to 175 uV at the
 fall of p1e from a line through their values 8 and 4 ns earlier, against the
-50 uV of design review R9. Neither cause is traced yet. The gate figure comes
-from the power-up transient, when the boosted gates are already up and the
-plates are not yet settled. The disturbance figure holds the p1e edge
-itself, which the measure does not separate from the strobe. Both stand in
+50 uV of design review R9. Neither cause is traced yet. The disturbance
+figure holds the p1e edge itself, which the measure does not separate from the strobe. Both stand in
 the pending list.
