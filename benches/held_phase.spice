@@ -46,6 +46,12 @@ rdc1n xres1.ap2 xres1.ab2 100meg noisy=0
 rdc2p xres2.xcra_p.1 xres2.ab1 100meg noisy=0
 rdc2n xres2.xcra_n.1 xres2.ab2 100meg noisy=0
 
+* The leakage of the drawn resonator1 at its held summing nodes (about 1.5 nA)
+* pulled them 120 mV below the output through 100 Mohm alone, and the tail of
+* ota1 fell near triode. About 10 Mohm in all holds them within 25 mV.
+rdc1pl xres1.ap1 xres1.ab1 11meg noisy=0
+rdc1nl xres1.ap2 xres1.ab2 11meg noisy=0
+
 .nodeset v(xres1.sp)={vcm} v(xres1.sn)={vcm} v(y1p)={vcm} v(y1n)={vcm}
 .nodeset v(xres2.sp)={vcm} v(xres2.sn)={vcm} v(y2p)={vcm} v(y2n)={vcm}
 

@@ -58,7 +58,7 @@ cbit bit 0 10f
 .save v(bit) v(vdd) i(vvdd) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 .save v(xdut.g_p1) v(xdut.g_p1e) v(xdut.g_p2) v(xdut.g_p2e)
 .save v(xdut.g_as) v(xdut.g_bs) v(xdut.g_ax) v(xdut.g_bx)
-.save v(inp) v(inn) v(vcm)
+.save v(inp) v(inn) v(vcm) v(xdut.strobe)
 .save v(xdut.xres1.ap1) v(xdut.xres1.ab1) v(xdut.xres1.ap2) v(xdut.xres1.ab2)
 .save v(xdut.xres1.bp1) v(xdut.xres1.bb1) v(xdut.xres1.bp2) v(xdut.xres1.bb2)
 .save v(xdut.xres1.sp) v(xdut.xres1.sn) v(xdut.xres1.tp) v(xdut.xres1.tn)
@@ -121,10 +121,14 @@ print y2_sampled_peak_v
 let ud = v(inp) - v(inn)
 let u_disturbance_uv = 0
 let y1_disturbance_uv = 0
+let strobe_delay_ns = 1000
+let supply_mid = supply / 2
 let k = 1
 while k le 16
   let t_sample = 0
   meas tran t_sample when v(xdut.g_p1e)=$&gate_mid fall=$&k from=$&tmeasure > /dev/null
+  meas tran t_strobe when v(xdut.strobe)=$&supply_mid rise=1 from=$&t_sample > /dev/null
+  let strobe_delay_ns = lower(strobe_delay_ns, (t_strobe - t_sample) * 1e9)
   let t_early = t_sample - 8n
   let t_late = t_sample - 4n
   meas tran u_sample find ud at=$&t_sample > /dev/null
@@ -137,6 +141,7 @@ while k le 16
   let y1_disturbance_uv = higher(y1_disturbance_uv, abs(y1_sample - 2 * y1_late + y1_early) * 1e6)
   let k = k + 1
 end
+print strobe_delay_ns
 print u_disturbance_uv
 print y1_disturbance_uv
 

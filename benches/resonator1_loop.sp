@@ -12,12 +12,6 @@ resonator1 loop gain with the switches held in a phase
 vvdd vdd 0 {vdd}
 .include benches/held_phase.spice
 
-* The leakage of the drawn resonator1 at its held summing nodes (about 1.5 nA)
-* pulled them 120 mV below the output through 100 Mohm alone, and the tail of
-* ota1 fell near triode. About 10 Mohm in all holds them within 25 mV.
-rdc1pl xres1.ap1 xres1.ab1 11meg noisy=0
-rdc1nl xres1.ap2 xres1.ab2 11meg noisy=0
-
 * Middlebrook double injection across the ota's output resistors, which every
 * path from the output to the summing nodes passes: antisymmetric on the two
 * sides for the differential loop, symmetric for the common-mode loop. The

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """In-band input noise of the first resonator, an estimate from .noise with the p2 switches held."""
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -22,7 +23,7 @@ DECK = """resonator1 noise with the integrating-phase switches held
 {blocks}
 .param held=2
 vvdd vdd 0 {{vdd}}
-.include "{root}/benches/held_phase.spice"
+.include "{folder}/held_phase.spice"
 .control
 op
 let op_sum_cm_mv = 500*(v(xres1.sp) + v(xres1.sn))
@@ -43,9 +44,42 @@ write {folder}/noise.raw
 """
 
 
+def instances_of(netlist, name):
+    """Instance names inside subcircuit name, or None where the netlist does not define it (ngspice reports a missing file)."""
+    inside, found = False, None
+    if not Path(netlist).is_file():
+        return None
+    for line in Path(netlist).read_text().splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", name]:
+            inside, found = True, set()
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].startswith("x"):
+            found.add(words[0])
+    return found
+
+
+def held_phase(resonator1_instances):
+    """The held-phase lines, with the names inside an extracted resonator1 made flat as the extraction names them."""
+    text = (ROOT / "benches/held_phase.spice").read_text()
+    if resonator1_instances is None:
+        return text
+
+    def flat(match):
+        if match.group(1).lower() in resonator1_instances:
+            return match.group(0)
+        return f"xres1.{match.group(1)}_{match.group(2)}"
+
+    return re.sub(r"xres1\.(x\w+)\.(\w+)", flat, text)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    blocks = "\n".join(f'.include "{ROOT}/blocks/{name}.spice"' for name in BLOCKS)
+    resonator1_instances = instances_of(os.environ["SIGNOFF_NETLIST"], "resonator1")
+    blocks = "\n".join(f'.include "{ROOT}/blocks/{name}.spice"' for name in BLOCKS
+                       if not (name == "resonator1" and resonator1_instances is not None))
+    (folder / "held_phase.spice").write_text(held_phase(resonator1_instances))
     deck = folder / "noise.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 blocks=blocks, root=ROOT, folder=folder))
