@@ -403,9 +403,17 @@ Settling, ff_hot                    580.0 ns
 =================================== ==================================
 
 The pending list gave 571 ns at ss_hot for the schematic resonator1 around
-the drawn ota1. The settling row stays open, because the testbench also
-simulates the comparator, the clock generator, the booster and ota2, which
-have no layout yet.
+the drawn ota1. The figures above come from ``resonator1_step`` of the
+modulator configuration, which also simulates the comparator, the clock
+generator, the booster and ota2. Those cells have no layout yet, so the row of
+``signoff/resonator1.toml`` could not be signed off on that testbench.
+``signoff/resonator1.toml`` now runs ``benches/resonator1_alone.sp`` under the
+same name. It drives the drawn resonator1 alone with ideal phases placed at
+the edges of the clock tree at tt, boosted to vcm + 0.87 vdd as the boosters
+give them, and loads y1 with the summer and a copy of the sampling input of
+resonator2. It gives 428.6, 381.7, 628.4 and 578.8 ns at tt, ss_cold, ss_hot
+and ff_hot (extracted, ``signoff sim signoff/resonator1.toml resonator1_step``
+at 95f21c0), within 12 ns of the whole testbench, and the row is met there.
 
 Wire estimates in the bootstrap switch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -480,7 +488,7 @@ the schematic the differential margin at tt is unchanged (75.7 degrees at
 With the drawn resonator1 the held summing nodes then sat at 447 mV, 120 mV
 below the outputs, because about 1.5 nA leaks from them (0.3 nA on the
 schematic), and the common-mode margin read -5.8 degrees with the tail of ota1
-at 82 mV. The loop testbench adds 11 MOhm beside each 100 MOhm resistor,
+at 82 mV. The held-phase lines add 11 MOhm beside each 100 MOhm resistor,
 which holds the summing nodes at 577 mV. Its pole moves to about 7 kHz, more
 than two decades below both crossovers. The source of the extra leakage was
 not traced.
@@ -516,8 +524,14 @@ ff_hot   55.5 deg               64.1 deg
 
 At ff_hot the schematic gives 66.0 degrees, so the drawn resonator1 takes
 10.5 degrees of the differential margin there, against the 55 degree limit.
-The noise bench still simulates the schematic resonator1, because its own deck
-names nodes inside ota1 and the bootstrap switches as the schematic does.
+The noise bench first kept the schematic resonator1, because its deck named
+nodes inside ota1 and the bootstrap switches as the schematic does
+(``xres1.xota.tail``), and ngspice stopped on those names in the flat extracted
+netlist (``xres1.xota_tail``). The bench now writes its own copy of the
+held-phase lines with the names that the netlist it is given uses. On the
+extracted resonator1 the input noise estimate is 29.6 uVrms at tt and
+35.4 uVrms at ff_hot (``signoff sim signoff/modulator.toml noise`` at
+95f21c0), against 30.7 and 36.5 uVrms with the schematic resonator1.
 
 The mean loss of the drawn resonator1 alone is small, but its eight uses in
 ``resonator1_ring`` alternate between +0.39 and -0.45 %, where the schematic
