@@ -156,8 +156,8 @@ drawn ota1 and the schematic resonator1, stopped at 102.5 us with the step
 collapsed (node vcm named), so the divergence described above is not
 particular to KLU. An earlier sparse run on the schematic ota1 was ended by
 its 80-minute time-out on the loaded machine before it reached the end. With
-the drawn ota1 and resonator1 (extracted, f76d7cd, the configuration of
-``make solver`` with the sparse solver, run alone at ss_cold) the sparse run
+the drawn ota1 and resonator1 (extracted, f76d7cd, the sparse-solver configuration of
+``make solver`` at ss_cold) the sparse run
 reached the end in 4,546 s of CPU and 194,298 time points, against 4,780 s
 and 194,347 with KLU in the sign-off run of f222803, which has the same
 circuit. Its bits equal the KLU bits up to period 45, and 4 of the 40 bits
