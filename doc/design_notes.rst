@@ -157,6 +157,57 @@ collapsed (node vcm named), so the divergence described above is not
 particular to KLU. An earlier sparse run on the schematic ota1 was ended by
 its 80-minute time-out on the loaded machine before it reached the end.
 
+Cost of the whole run
+---------------------
+
+The whole run spends its time in the gate edges that follow each clock edge.
+In 30 us runs of the modulator testbench at tt (a copy cut to 30 us under
+build/cost, ``signoff sim`` at f76d7cd, extracted resonator1 and ota1), 93% of
+the accepted time points fell in the 52 ns after a clock edge, where the
+truncation error of the edges held the step at 5 to 50 ps, and device
+evaluation took 86% of the CPU time. The pulse grid is a small part of this.
+Without it the same 30 us took 45,513 Newton iterations against 50,744 at tt
+(48,460 against 52,498 at ss_cold), 20% fewer time points but only 8 to 10%
+fewer iterations, because the points that its corners add fall where the
+circuit is quiet and converge in about two iterations. An iteration of the
+extracted netlist costs 5.2 ms against 3.9 ms with the schematic resonator1
+(49,514 iterations at tt over the same 30 us). The drawn ota1 has a device for
+each unit that the schematic multiplies with m, which gives the modulator 409
+PSP instances against 335, and the extraction adds 1,519 wiring capacitors.
+
+Other step limits were compared over the same 30 us. CPU time varied by up to
+a quarter between identical runs with the load of the machine, so the table
+gives Newton iterations. The largest step is the largest one taken within
+52 ns of a clock edge.
+
+=====================================  ======  =======  ============
+Step limit                             tt      ss_cold  largest step
+=====================================  ======  =======  ============
+pulse grid, corners 1 ns apart (kept)  50,744  52,498   0.60 ns
+corners 2 ns apart                     47,296  50,432   1.06 ns
+corners 4 ns apart                     46,079  48,586   2.11 ns
+no grid                                45,513  48,460   3.78 ns
+two loads on a 115 MHz sine            46,739  48,725   0.61 ns
+=====================================  ======  =======  ============
+
+The last row replaces the corners by two 1 pF loads driven by a sine and a
+cosine for 52 ns after each clock edge, whose truncation error holds the step
+near 0.5 ns without the restart at a tenth of the corner spacing. It matched
+the bits of the sign-off run of f222803 over 12 periods at tt and ss_cold and
+over 24 periods at ff_hot and ss_hot (60 us runs, largest step 0.65 ns). The
+whole 160-period run with it (build/cost/full.toml, extracted) reached its end
+at ff_hot with all 161 bits equal to those of f222803, in 3,369 s of CPU,
+168,938 time points and 613,041 iterations against 4,541 s, 191,540 and
+657,983. At ss_cold it stopped at 145.05 us with the step collapsed and vrefp
+named, 31 ns after a rising clock edge, between the fall of p2 and the rise of
+p1. By then it had taken 2,627 s of CPU, 61,501 time points and 473,112
+iterations (7.7 a point, against 3.5 in the sign-off run), and its bits had
+left those of f222803 at period 46. A step held under 0.65 ns without the
+restarts therefore does not keep the run going, and the testbench keeps the
+pulse grid. Since every step limit only adds points to those that the
+truncation error takes, none can save more than the 8 to 10% that the grid
+costs, and the 15-minute aim needs fewer devices or fewer gate edges.
+
 Resonator operating point with held switches
 --------------------------------------------
 
