@@ -153,8 +153,12 @@ BENCH --corner CORNER`` unless stated otherwise.
        all four corners, with a demodulated amplitude error of 0.002 to
        0.174 % and 69.6 uW at tt (sign-off run, schematic). ``make solver``:
        at reltol 1e-3 the run stops at 38.8 us at ss_cold and ends in a
-       different state at ff_hot, so the run keeps 1e-4. The sparse solver
-       stopped at 102.5 us at ss_cold, which stands in the pending list.
+       different state at ff_hot, so the run keeps 1e-4. With the drawn
+       resonator1 the sparse-solver run at ss_cold reached the end in
+       4,546 s of CPU, with the bits of the KLU run up to period 45 and an
+       amplitude error of 0.087 % (``make solver`` configuration at f76d7cd,
+       extracted; an earlier sparse run on the schematic resonator1 stopped
+       at 102.5 us).
    * - R12
      - With the switches held in p2, the operating point of the loop and noise
        benches came from ngspice's transient fallback, 50.2 degrees of
