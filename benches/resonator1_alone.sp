@@ -24,7 +24,7 @@ xbias vdd 0 ibias ib1 ib2 bias_split
 * boosted gates rise to vcm + 0.87 vdd, the level of the boosters at tt, and
 * follow the supply ramp.
 .param edge=2n
-vph_p1 ph_p1 0 pulse(0 1 75.1n {edge} {edge} 1210.7n 2.5u)
+vph_p1 ph_p1 0 pulse(0 1 51.1n {edge} {edge} 1234.7n 2.5u)
 vph_p1e ph_p1e 0 pulse(0 1 46.0n {edge} {edge} 1227.5n 2.5u)
 vph_p2 ph_p2 0 pulse(0 1 1301.0n {edge} {edge} 1235.0n 2.5u)
 vph_p2e ph_p2e 0 pulse(0 1 1300.1n {edge} {edge} 1223.6n 2.5u)
