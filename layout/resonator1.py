@@ -232,33 +232,19 @@ def arrange(nets):
 
 
 # Cg is about 5 fF, so any wire beside its bottom plates that runs from a
-# top plate adds to it. y2 comes from resonator2 and reached the plate track
-# of one pair on one side only. These go last, each behind an empty place.
-ISOLATED = ["gp", "gn", "y2p", "y2n"]
-
-# The Cs1 bottom plates float through p2 whenever neither bit is set, and a
-# clock beside one of them then reaches its summing node. They run between
-# vss tracks, and their trunks go outside the vss trunk, so that the shields
-# cover them over their whole length.
-SHIELDED = ["bp", "bn"]
+# top plate adds to it: they go last, away from every signal
+ISOLATED = ["gp", "gn"]
 
 
 def spaced(nets, gap=1):
-    """Every signal between empty places, the quiet nets after them, then the isolated and shielded nets."""
-    shielded = [net for net in SHIELDED if net in nets]
-    apart = ISOLATED + shielded + (["vss"] if shielded else [])
+    """Every signal between empty places, the quiet nets after them."""
     order = []
-    for number, net in enumerate(net for net in nets if net in SIGNALS and net not in apart):
+    for number, net in enumerate(net for net in nets if net in SIGNALS and net not in ISOLATED):
         order += [net] + [f"~{number}.{place}" for place in range(gap)]
-    order += [net for net in nets if net not in SIGNALS and net not in apart]
+    order += [net for net in nets if net not in SIGNALS]
     for net in ISOLATED:
         if net in nets:
             order += [f"~{net}", net]
-    if shielded:
-        order += [net for net in ["vss"] if net in nets]
-        for net in shielded:
-            order += [f"vss~{net}", net]
-        order.append("vss~")
     return order
 
 
