@@ -721,6 +721,26 @@ channel on a p1 bottom-plate switch at ff_hot, at 2.55 us in the first
 periods after power-up, where the schematic resonator1 gave 1.542 V against
 the 1.55 V aim. The same run measured u and y1 departing 71 to 175 uV at the
 fall of p1e from a line through their values 8 and 4 ns earlier, against the
-50 uV of design review R9. Neither cause is traced yet. The disturbance
-figure holds the p1e edge itself, which the measure does not separate from the strobe. Both stand in
+50 uV of design review R9.
+
+The disturbance is the edge of p1e, not the strobe. In a 13 us run of the
+same testbench at tt (a copy of the deck under build/, extracted, the circuit
+of f222803) the strobe was still at 0 V when g_p1e crossed its midpoint and
+rose 12.3 ns later, while u had already moved 52 uV and y1 6 uV from the line.
+The top-plate switches pull their plates as they turn off, and the
+bottom-plate switches still hold those capacitors on u and y1. The testbench
+now also prints strobe_delay_ns, the shortest delay from the fall of p1e to
+the strobe over the 16 periods.
+
+The gate stress comes from the start of p1. The bootstrap switches then join
+Cs1 to inp and inn, and the 1 kOhm sources take about 10 ns to refill the dip,
+while the u switches of the summer on the same pins already have their gates
+boosted. A delay of about 20 ns in the rise of g_p1 (an rppd and cap_cmim
+stage and an inverter in the clock tree) brought the ff_hot figure to 1.378 V
+in a short run and left the settling of resonator1 unchanged (schematic clock
+tree, extracted resonator1). It also moved the g_p1 edge out of the 52 ns in
+which the testbenches hold the step under 1 ns. In the sign-off run of
+57e94d7, which was stopped once the failure showed, the whole-modulator run at
+tt stopped with the step collapsed at 75.07 us and the resonator1 ring
+testbench at 45.07 us. The delay was taken out again, and both items stand in
 the pending list.
