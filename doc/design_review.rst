@@ -124,7 +124,7 @@ BENCH --corner CORNER`` unless stated otherwise.
      - minor
      - The strobe is delayed from the fall of p1e by more than the turn-off
        of the top-plate switches at ss_cold.
-     - ``clock_gen`` prints the strobe delay after p1e falls. With the present clock generator the strobe rises 12.5 ns (tt), 17.3 ns (ss_cold) and 9.8 ns (ff_hot) after p1e falls, and 12.2 ns or more before p2 rises (``clock_gen`` at each corner, schematic). ``modulator`` prints the departure of u and y1 at the fall of p1e from a line through their values 8 and 4 ns earlier: 103 and 112 uV (tt), 100 and 175 uV (ss_cold), over the 50 uV aim (sign-off run of f222803, extracted resonator1). The figure holds the edge of p1e itself, which is not yet separated from the strobe, and the item stands in the pending list.
+     - ``clock_gen`` prints the strobe delay after p1e falls. With the present clock generator the strobe rises 12.5 ns (tt), 17.3 ns (ss_cold) and 9.8 ns (ff_hot) after p1e falls, and 12.2 ns or more before p2 rises (``clock_gen`` at each corner, schematic). ``modulator`` prints the departure of u and y1 at the fall of p1e from a line through their values 8 and 4 ns earlier: 103 and 112 uV (tt), 100 and 175 uV (ss_cold), over the 50 uV aim (sign-off run of f222803, extracted resonator1). In a 13 us run at tt the strobe was still at 0 V at the fall of p1e and rose 12.3 ns later, so the figure is the edge of p1e itself and not kickback (design notes). The testbench now prints strobe_delay_ns, the shortest delay over 16 periods, which has not yet been through a whole run. The item stands in the pending list.
    * - R10
      - The CPU budget assumed an unmeasured 8 minutes per 160-cycle run.
      - minor
