@@ -38,9 +38,11 @@ Every figure below comes from the sign-off run of a fresh clone at f222803
 (`bash .ci/run`, which runs `signoff run` on each configuration) unless the run
 is named otherwise. ota1 and resonator1 are drawn, so every testbench of
 `signoff/modulator.toml` simulates their extracted netlists (capacitance
-only), and the other blocks as schematics with estimated wire loads. The noise
-estimate is the exception: its own decks still use the schematic resonator1
-around the extracted ota1. The model is not built yet.
+only), and the other blocks as schematics with estimated wire loads. The
+resonator2 margins and the noise estimate come from the shorter run of the
+testbenches other than the whole modulator at d31c6b5 (`signoff sim
+signoff/modulator.toml` on a fresh clone), whose circuit is that of f222803.
+The model is not built yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -51,15 +53,19 @@ around the extracted ota1. The model is not built yet.
 | resonator1 differential margin, p2 held | at least 55 deg | 63.7 deg | 72.7 deg | 61.6 deg | 55.5 deg | met |
 | resonator1 common-mode margin, p2 held | at least 55 deg | 67.8 deg | 72.4 deg | 66.9 deg | 64.1 deg | met |
 | resonator2 differential margin, p2 held | at least 55 deg | 71.8 deg | 77.9 deg | 69.7 deg | 65.5 deg | met |
-| resonator2 common-mode margin, p2 held | at least 55 deg | 72.5 deg | 76.9 deg | 66.1 deg | 68.5 deg | met |
-| in-band input noise, an estimate | at most 40 uVrms | 30.7 uVrms | 25.7 uVrms | 32.1 uVrms | 36.5 uVrms | met |
+| resonator2 common-mode margin, p2 held | at least 55 deg | 72.5 deg | 75.1 deg | 66.1 deg | 68.5 deg | met |
+| in-band input noise, an estimate | at most 40 uVrms | 29.6 uVrms | 24.6 uVrms | 31.0 uVrms | 35.4 uVrms | met |
 | model SNDR, model agreement, decimation filter | | | | | | not built, pending |
 
 ota1's gain in five fixed-seed mismatch samples at tt is 74.50 to 74.73 dB (extracted,
 at least 60 dB). signoff labels a figure schematic while any cell that its
-testbench simulates has no layout, which is why the resonator1 settling row
-stays open in `signoff/resonator1.toml` although every corner meets it there
-on the extracted resonator1 (428, 393, 621 and 580 ns).
+testbench simulates has no layout, so `signoff/resonator1.toml` judges its
+settling row on resonator1 alone (`benches/resonator1_alone.sp`), driven by
+ideal phases at the clock tree's edges and loaded by the summer and a copy of
+resonator2's sampling input. It gives 428.6, 381.7, 628.4 and 578.8 ns
+(extracted, `signoff sim signoff/resonator1.toml resonator1_step` at
+95f21c0), and `signoff run signoff/resonator1.toml` ends in SIGNOFF PASS
+(fresh clone of d31c6b5).
 
 The whole-modulator run starts from power-up, feeds a -6 dBFS carrier at
 fs/4 through 1 kOhm per side, and demodulates the 128 bits after 32 start-up
@@ -99,8 +105,11 @@ the checks of the sign-off run):
 The coupled figure holds the Cg term that splits the zeros (the loop model
 gives 0.466 % at tt). The drawn resonator1 alternates from use to use by 0.2
 to 0.9 % about its mean, where the schematic gives under 0.03 %. The extracted
-netlist couples y2p to one plate of pair B by 4.35 fF, which is not yet
-routed apart (pending, design notes).
+netlist couples y2p to one plate of pair B by 4.35 fF. A routing that keeps y2
+off the pair plate tracks and runs the Cs1 bottom plates between vss shields
+cut the alternation to about 0.21 % at tt and 0.61 % at ff_hot in the ring
+testbench (extracted), but it is kept off the main line until a whole-modulator
+run has been made on it (pending, design notes).
 
 ota1 and resonator1 are drawn in KLayout from the kit's PCells by
 `layout/resonator1.py` (`make layout`), which places the devices in rows and
@@ -109,8 +118,8 @@ layout for its gain testbench. The array holds 11 by 15 units of 8 um
 cap_cmim: 112 active units for Cs1 and both feedback pairs, a ring of
 dummies and three inner dummies, with the two small Cg capacitors beside the
 centre. Both cells pass the kit's KLayout DRC deck with no error and match
-their schematics in LVS (`signoff run signoff/ota1.toml` ends in SIGNOFF PASS,
-`signoff/resonator1.toml` in SIGNOFF OPEN for the settling row above). The
+their schematics in LVS (`signoff run signoff/ota1.toml` and
+`signoff run signoff/resonator1.toml` both end in SIGNOFF PASS). The
 planted layout fault, a gate contact drawn on the first finger only, fails
 LVS.
 
@@ -150,8 +159,10 @@ in ota2 gave 58.9 degrees. Four runs still fail there and stand in the
 pending list.
 
 The whole run keeps reltol 1e-4 (`make solver`). At 1e-3 it stopped at
-38.8 us at ss_cold and ended in another state at ff_hot, and the sparse
-solver stopped at 102.5 us at ss_cold (design notes).
+38.8 us at ss_cold and ended in another state at ff_hot. With the sparse
+solver in place of KLU the run at ss_cold reached the end, with the KLU bits up
+to period 45 and an amplitude error of 0.087 % (f76d7cd, extracted, design
+notes).
 
 The loop budget (`make budget`, model) gives a peak SQNR of 68.2 dB with Cg and
 63.8 dB without it, over 65536 samples. The noise transfer function that the
