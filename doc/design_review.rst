@@ -185,7 +185,9 @@ BENCH --corner CORNER`` unless stated otherwise.
        0.318 V at the sampling instants and 0.519 V in the kick at ff_hot,
        but a p1 bottom-plate switch sees 1.595 V at 2.55 us, in the first
        periods after power-up, over the 1.55 V aim (sign-off run of f222803).
-       The miss stands in the pending list.
+       A 20 ns delay of g_p1 gave 1.378 V in a short run but made the whole
+       run stop at tt, so it was taken out (design notes). The miss stands in
+       the pending list.
    * - R14
      - A unit as small as Cg would make the capacitor array four times larger
        and its extraction too slow for CI.
