@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build layout layout_png test check modulator budget plots signoff ci solver crossed clean
+.PHONY: all build layout layout_png test check modulator budget plots resonator1_plots signoff ci solver crossed clean
 
 all: build
 
@@ -65,6 +65,13 @@ budget:
 
 plots:
 	$(PYTHON) scripts/plot_ntf.py
+
+# step response and loop gain of the drawn resonator1 at tt, for the datasheet
+resonator1_plots: build
+	signoff sim $(CONFIG) resonator1_step --corner tt --out build/plots/step
+	signoff sim $(CONFIG) resonator1_loop --corner tt --out build/plots/loop
+	$(PYTHON) scripts/plot_resonator1.py build/plots/step/spec/resonator1_step/tt/step.txt \
+	  build/plots/loop/spec/resonator1_loop/tt/loop_gain.txt --label "tt, resonator1 extracted"
 
 signoff: build
 	status=0; for name in $(CONFIGS); do signoff run signoff/$$name.toml || status=1; done; exit $$status

@@ -52,6 +52,8 @@ meas ac dm_phase find dm_loop_phase when vdb(dm_loop)=0 fall=1
 let dm_phase_margin_deg = 180 + dm_phase * 180 / pi
 let dm_crossover_mhz = dm_crossover_hz / 1e6
 print dm_phase_margin_deg dm_crossover_mhz
+let dm_loop_db = vdb(dm_loop)
+wrdata loop_gain.txt dm_loop_db dm_loop_phase
 
 * integrating phase, common-mode loop
 alterparam dmi = 0

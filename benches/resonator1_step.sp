@@ -48,6 +48,7 @@ meas tran y_step find y1 at=22.45u
 let settle_ns = (t_settled - t_transfer) * 1e9
 let step_mv = y_step * 1000
 print settle_ns step_mv
+wrdata step.txt y1
 
 * levels at the end of p2 before the step, beside the held operating points
 let sum1_cm = 500*(v(xres1.sp) + v(xres1.sn))
