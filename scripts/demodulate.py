@@ -48,6 +48,38 @@ def demodulate(values, skip, count):
     return 2 * np.hypot(i, q) / window.sum(), np.degrees(np.arctan2(-q, i))
 
 
+def decimate(values, ratio=50, order=4):
+    """In-phase and quadrature words of the decimator logic, one per ratio rows, as integers.
+
+    values are +1 and -1 from the first row after reset. The fs/4 mixer and the
+    CIC wrap to the logic's register width, 2 + ceil(order log2 ratio) bits.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not np.all((values == 1) | (values == -1)):
+        raise ValueError("decimate: values must be a sequence of +1 and -1")
+    width = 2 + int(ratio ** order - 1).bit_length()
+    modulus = 1 << width
+    count = len(values)
+
+    n = np.arange(count)
+    level = values.astype(np.int64)
+    words = []
+    for sequence in ([1, 0, -1, 0], [0, 1, 0, -1]):
+        # each integrator adds the register of the stage before it, one row late
+        state = level * np.array(sequence)[n % 4]
+        for _ in range(order):
+            state = np.concatenate([[0], np.cumsum(state)])[:count + 1]
+            state = (state + modulus // 2) % modulus - modulus // 2
+
+        # the combs take the last integrator before the row that ends each word
+        word = state[:count][ratio - 1::ratio]
+        for _ in range(order):
+            word = word - np.concatenate([[0], word[:-1]])
+            word = (word + modulus // 2) % modulus - modulus // 2
+        words.append(word)
+    return words[0], words[1]
+
+
 def main():
     parser = argparse.ArgumentParser(description="Demodulate a modulator bitstream at fs/4.")
     parser.add_argument("bits", help="rows 'time_s value', value +1 or -1, one per clock period from power-up")
