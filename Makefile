@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build layout layout_png test check modulator budget plots signoff ci solver crossed clean
+.PHONY: all build layout layout_png test check modulator decimator decimator_flow budget plots signoff ci solver crossed clean
 
 all: build
 
@@ -59,6 +59,15 @@ check: build
 
 modulator: build
 	signoff sim $(CONFIG) modulator --corner $(CORNER)
+
+# decimation filter logic: the self-checking and reset testbenches, then
+# the OpenROAD flow on its own, because it takes minutes
+decimator: build
+	signoff sim $(CONFIG) decimator_bench --corner tt --out build/decimator/bench
+	signoff sim $(CONFIG) decimator_reset --corner tt --out build/decimator/reset
+
+decimator_flow: build
+	signoff sim $(CONFIG) decimator_flow --corner tt --out build/decimator/flow
 
 budget:
 	$(PYTHON) scripts/budget.py --netlist blocks/resonator1.spice --netlist blocks/resonator2.spice --netlist blocks/summer.spice
