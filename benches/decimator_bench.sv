@@ -3,7 +3,7 @@
 module decimator_bench;
 
     logic               clk = 1'b0;
-    logic               reset = 1'b1;
+    logic               reset_n = 1'b0;
     logic               sample = 1'b0;
     logic               modulator_bit = 1'b0;
     logic signed [24:0] in_phase;
@@ -61,7 +61,7 @@ module decimator_bench;
 
         // inputs change on the falling edge, clear of the sampling edge
         repeat (3) @(negedge clk);
-        reset = 1'b0;
+        reset_n = 1'b1;
 
         // one strobe every third clock, so that a word must hold between strobes
         while ($fscanf(bits_file, "%d", value) == 1) begin

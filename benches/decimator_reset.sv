@@ -5,7 +5,7 @@ module decimator_reset;
     localparam int CYCLES = 1200;
 
     logic               clk = 1'b0;
-    logic               reset = 1'bx;
+    logic               reset_n = 1'bx;
     logic               sample = 1'bx;
     logic               modulator_bit = 1'bx;
     logic signed [24:0] in_phase;
@@ -35,9 +35,9 @@ module decimator_reset;
     initial begin
         // unknown inputs and state, then reset with the inputs still unknown
         repeat (8) @(negedge clk);
-        reset = 1'b1;
+        reset_n = 1'b0;
         repeat (3) @(negedge clk);
-        reset = 1'b0;
+        reset_n = 1'b1;
         checking = 1'b1;
 
         // random bits, with a strobe on about three edges in four

@@ -3,7 +3,7 @@ module decimator #(
     parameter int WIDTH = 2 + $clog2(RATIO ** 4)
 ) (
     input  logic                    clk,
-    input  logic                    reset,
+    input  logic                    reset_n,
     input  logic                    sample,
     input  logic                    modulator_bit,
     output logic signed [WIDTH-1:0] in_phase,
@@ -33,10 +33,10 @@ module decimator #(
         endcase
     end
 
-    // reset is synchronous, so its release needs no synchronizer and the reset
-    // input is timed as ordinary data against clk
-    always_ff @(posedge clk) begin
-        if (reset) begin
+    // every flip-flop of the kit's library has an asynchronous reset, so the reset
+    // is asynchronous and costs no gate. It must be released in step with clk.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             phase <= '0;
             count <= '0;
             valid <= 1'b0;
@@ -50,13 +50,13 @@ module decimator #(
     end
 
     cic #(.WIDTH(WIDTH)) branch_i (
-        .clk, .reset, .sample, .last,
+        .clk, .reset_n, .sample, .last,
         .data(mix_i),
         .word(in_phase)
     );
 
     cic #(.WIDTH(WIDTH)) branch_q (
-        .clk, .reset, .sample, .last,
+        .clk, .reset_n, .sample, .last,
         .data(mix_q),
         .word(quadrature)
     );
@@ -68,7 +68,7 @@ module cic #(
     parameter int ORDER = 4
 ) (
     input  logic                    clk,
-    input  logic                    reset,
+    input  logic                    reset_n,
     input  logic                    sample,
     input  logic                    last,
     input  logic signed [1:0]       data,
@@ -87,8 +87,8 @@ module cic #(
     end
 
     // integrators wrap modulo 2^WIDTH, which the combs undo
-    always_ff @(posedge clk) begin
-        if (reset) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             for (int k = 0; k < ORDER; k++) begin
                 integrator[k] <= '0;
                 delay[k] <= '0;
