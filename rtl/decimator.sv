@@ -33,8 +33,8 @@ module decimator #(
         endcase
     end
 
-    // every flip-flop of the kit's library has an asynchronous reset, so the reset
-    // is asynchronous and costs no gate. It must be released in step with clk.
+    // the reset is asynchronous because every flip-flop of the kit's library has
+    // one, so it costs no gate. reset_n must still be released in step with clk.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             phase <= '0;

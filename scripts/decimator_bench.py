@@ -112,7 +112,10 @@ def model_bits(folder, parameters):
     path = folder / "model_bits.txt"
     run([sys.executable, "scripts/model.py", "bits", "--parameters", str(parameters), "--dbfs", "-6",
          "--samples", str(SAMPLES), "--out", str(path), "--work", str(folder / "model")], folder / "model.log")
-    return read_bits(path, FS)
+    values = read_bits(path, FS)
+    if len(values) != SAMPLES:
+        raise ValueError(f"{path} has {len(values)} rows, {SAMPLES} asked for")
+    return values
 
 
 def build(folder):
@@ -163,7 +166,8 @@ def main():
     parser = argparse.ArgumentParser(description="Decimator logic against the Python reference, on the "
                                                  "model's bitstream and on known streams.")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--parameters", default="tests/cases/model_parameters_typical.txt")
+    parser.add_argument("--parameters", default="tests/cases/model_parameters_typical.txt",
+                        help="model parameter file, from the project's root")
     args = parser.parse_args()
     if not args.out:
         sys.exit("decimator_bench: give --out or set SIGNOFF_DIR")
