@@ -43,7 +43,7 @@ puts $fastroute {set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)}
 close $fastroute
 
-# flow settings
+# flow settings, with filler cells but no decap cells
 set config [open [file join $run config.mk] w]
 puts $config "export DESIGN_NAME = decimator
 export DESIGN_NICKNAME = decimator
