@@ -60,11 +60,11 @@ check: build
 modulator: build
 	signoff sim $(CONFIG) modulator --corner $(CORNER)
 
-# decimation filter logic: the self-checking and reset testbenches, then
+# decimation filter logic: the reset and self-checking testbenches, then
 # the OpenROAD flow on its own, because it takes minutes
 decimator: build
-	signoff sim $(CONFIG) decimator_bench --corner tt --out build/decimator/bench
 	signoff sim $(CONFIG) decimator_reset --corner tt --out build/decimator/reset
+	signoff sim $(CONFIG) decimator_bench --corner tt --out build/decimator/bench
 
 decimator_flow: build
 	signoff sim $(CONFIG) decimator_flow --corner tt --out build/decimator/flow
