@@ -182,10 +182,11 @@ module resonator #(parameter int STAGE = 1) (
     y2_now[1] = y2n_value;
     for (int half = 0; half < 2; half++) begin
       int c = capacitor(half);
-      q_pair[pair][c] = cr[pair][c] * (vcm - output_level(half, value));
+      real node = output_level(half, -value / gain);
+      q_pair[pair][c] = cr[pair][c] * (node - output_level(half, value));
       for (int side = 0; side < 2; side++)
-        q_pair[pair][c] += couple_pair[pair][c][side] * (vcm - y2_now[side]);
-      q_node[half] = cp * vcm;
+        q_pair[pair][c] += couple_pair[pair][c][side] * (node - y2_now[side]);
+      q_node[half] = cp * node;
     end
     d = value;
     out_p = output_level(0, d);

@@ -131,7 +131,7 @@ def bench(given=None):
             print(f"model: scripts/model_parameters.py is missing, so {TYPICAL.relative_to(ROOT)} is used")
         binary = build("modulator", folder / "model", ["modulator.sv"])
         figures = sweep(binary, parameters, folder / "model")
-    except (ModelError, ValueError, OSError) as error:
+    except (ModelError, ValueError, OSError, ImportError) as error:
         sys.exit(f"model: {error}")
 
     print(f"model bench at {corner}, parameters {parameters}")
