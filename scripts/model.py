@@ -116,6 +116,12 @@ def sweep(binary, parameters, work, dbfs=DBFS, samples=SAMPLES, jobs=2):
     return {sign: np.array(figures[i * len(dbfs):(i + 1) * len(dbfs)]) for i, sign in enumerate((1, -1))}
 
 
+def worse_peak(figures, dbfs):
+    """Peak SNDR and its amplitude for each offset sign, and the sign whose peak is lower."""
+    peaks = {sign: (values.max(), dbfs[values.argmax()]) for sign, values in figures.items()}
+    return peaks, min(peaks, key=lambda sign: peaks[sign][0])
+
+
 def bench(given=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     corner = os.environ.get("SIGNOFF_CORNER", "none")
@@ -138,8 +144,7 @@ def bench(given=None):
     print(f"{'dBFS':>6} {'SNDR +offset':>13} {'SNDR -offset':>13}")
     for index, level in enumerate(DBFS):
         print(f"{level:6.1f} {figures[1][index]:13.2f} {figures[-1][index]:13.2f}")
-    peaks = {sign: (values.max(), DBFS[values.argmax()]) for sign, values in figures.items()}
-    worse = min(peaks, key=lambda sign: peaks[sign][0])
+    peaks, worse = worse_peak(figures, DBFS)
     print(f"sndr_peak_plus_offset_db = {peaks[1][0]:.2f}")
     print(f"sndr_peak_minus_offset_db = {peaks[-1][0]:.2f}")
     print(f"sndr_peak_dbfs = {peaks[worse][1]:.1f}")

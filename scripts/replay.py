@@ -12,10 +12,13 @@ COLUMNS = ["period", "state", "u", "y2p", "y2n", "bit", "y1_p1", "y1_p2"]
 def read_samples(path):
     """Rows of a replay sample file as dicts, checked for order, states, bits and numbers."""
     try:
-        lines = Path(path).read_text().splitlines()
+        text = Path(path).read_text()
     except OSError as error:
         raise ValueError(f"cannot read {path}: {error.strerror}")
-    if not lines or not lines[0].startswith("#"):
+    if not text.endswith("\n"):
+        raise ValueError(f"{path}: the last row does not end, so the file is cut short")
+    lines = text.splitlines()
+    if not lines[0].startswith("#"):
         raise ValueError(f"{path}: the first line must be a header starting with #")
 
     rows = []
