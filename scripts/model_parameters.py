@@ -231,13 +231,30 @@ def two_pole_tau(crossover_hz, margin_deg):
     return 2 / pole
 
 
-def swing(output, needed):
-    """Output at which the incremental gain of a sweep from zero falls below SWING_GAIN_FRACTION of its start."""
-    gain = np.gradient(output, needed)
-    low = np.flatnonzero(gain < SWING_GAIN_FRACTION * gain[0])
-    if len(output) < 3 or not np.all(np.isfinite(gain)) or len(low) == 0:
-        raise SimulationError("the ota sweep never left the linear range")
-    return abs(output[low[0]])
+def swing(sweeps):
+    """Smallest output of the sweeps from zero at which the incremental gain falls below SWING_GAIN_FRACTION of its start.
+
+    Each sweep is a pair of arrays: the differential output and the input it needed.
+    """
+    found = []
+    for output, needed in sweeps:
+        if len(output) < 3:
+            raise SimulationError("an ota sweep has fewer than 3 points")
+        with np.errstate(divide="ignore", invalid="ignore"):
+            gain = np.gradient(output, needed)
+        low = np.flatnonzero(gain < SWING_GAIN_FRACTION * gain[0])
+        if not np.all(np.isfinite(gain)) or gain[0] <= 0 or len(low) == 0:
+            raise SimulationError("an ota sweep never left the linear range")
+        found.append(abs(output[low[0]]))
+    return min(found)
+
+
+def event_time(starts, ends):
+    """Shortest time from an end back to the latest start before it."""
+    times = [end - starts[starts < end].max() for end in ends if np.any(starts < end)]
+    if not times or min(times) <= 0 or max(times) > 1 / FS / 2:
+        raise SimulationError("an event does not start within half a period before its sampling instant")
+    return min(times)
 
 
 def pair_losses(values, states, first):
@@ -431,8 +448,8 @@ def parameters_from_runs(runs, settings, folder):
         values[f"ota{number}_gain"] = 10 ** (figure(ota, f"ota{number}_gain_db") / 20)
     rising = read_sweep(folder / "ota_rising.txt")
     falling = read_sweep(folder / "ota_falling.txt")
-    values["ota1_swing"] = min(swing(rising[0], rising[1]), swing(falling[0], falling[1]))
-    values["ota2_swing"] = min(swing(rising[2], rising[3]), swing(falling[2], falling[3]))
+    values["ota1_swing"] = swing([rising[:2], falling[:2]])
+    values["ota2_swing"] = swing([rising[2:], falling[2:]])
 
     for number in (1, 2):
         loop = runs[f"resonator{number}_loop"]
@@ -460,13 +477,8 @@ def parameters_from_runs(runs, settings, folder):
     p2e_rise = crossings(waves["time"], waves["v(g_p2e)"], level, falling=False)
     select_rise = np.sort(np.concatenate([crossings(waves["time"], waves[f"v(g_{state})"], level, falling=False)
                                           for state in STATES]))
-    transfer = [fall - p2e_rise[p2e_rise < fall].max() for fall in p2e[FIRST_PACKET:] if np.any(p2e_rise < fall)]
-    reconnect = [fall - select_rise[select_rise < fall].max() for fall in p1e[FIRST_PACKET:]
-                 if np.any(select_rise < fall)]
-    if not transfer or not reconnect or min(transfer + reconnect) <= 0 or max(transfer + reconnect) > 1 / FS / 2:
-        raise SimulationError("the transfer or reconnection time is not within half a period")
-    values["t_transfer"] = min(transfer)
-    values["t_reconnect"] = min(reconnect)
+    values["t_transfer"] = event_time(p2e_rise, p2e[FIRST_PACKET:])
+    values["t_reconnect"] = event_time(select_rise, p1e[FIRST_PACKET:])
 
     offsets = []
     for seed in SEEDS:
