@@ -11,8 +11,10 @@ modulator from power-up with a -6 dBFS carrier at fs/4
 
 .param amplitude=0.15
 .param fin=100k
-.param tstop=401u
-.param tmeasure=80u
+.param periods=160
+.param skip=32
+.param tstop={periods * 2.5u + 1u}
+.param tmeasure={skip * 2.5u}
 
 * Supply, references and bias ramp up in 1 us while the clock runs. The supply
 * ramp has a corner every 20 ns, which holds the step there, because steps of
@@ -69,15 +71,27 @@ cbit bit 0 10f
 .save v(xdut.xres2.bp) v(xdut.xres2.bn)
 .save v(xdut.xsum.bup) v(xdut.xsum.bun) v(xdut.xsum.b1p) v(xdut.xsum.b1n)
 .save v(xdut.xsum.b2p) v(xdut.xsum.b2n)
+.save v(clk) v(xdut.xres1.bp) v(xdut.xres1.bn)
 
 .csparam tstop={tstop}
 .csparam tmeasure={tmeasure}
+.csparam measured={periods - skip}
 .csparam supply={vdd}
 .csparam common={vcm}
 
 .control
 tran 2.5u $&tstop
 rusage traniter tranpoints trantime > cost.txt
+
+* waveforms for the replay of resonator1, sampled at the gate edges afterwards
+set wr_singlescale
+set wr_vecnames
+let replay_u = v(xdut.xres1.bp) - v(xdut.xres1.bn)
+let replay_y1 = v(xdut.y1p) - v(xdut.y1n)
+wrdata replay_waves.txt replay_u replay_y1 v(xdut.y2p) v(xdut.y2n) v(bit) v(vdd) v(clk) v(xdut.g_p1e) v(xdut.g_p2e) v(xdut.g_as) v(xdut.g_bs) v(xdut.g_ax) v(xdut.g_bx)
+unset wr_singlescale
+unset wr_vecnames
+
 let tend = tstop - 1u
 meas tran supply_ua avg i(vvdd) from=$&tmeasure to=$&tend
 let power_uw = -supply_ua * supply * 1e6
@@ -98,7 +112,7 @@ define higher(a, b) (a + b + abs(a - b)) / 2
 let gate_mid = (common + supply) / 2
 let y1_sampled_peak_v = 0
 let y2_sampled_peak_v = 0
-let periods = 128
+let periods = measured
 foreach phase g_p1e g_p2e
   let k = 1
   while k le periods
@@ -123,8 +137,12 @@ let u_disturbance_uv = 0
 let y1_disturbance_uv = 0
 let strobe_delay_ns = 1000
 let supply_mid = supply / 2
+let disturbed = 16
+if measured lt 16
+  let disturbed = measured
+end
 let k = 1
-while k le 16
+while k le disturbed
   let t_sample = 0
   meas tran t_sample when v(xdut.g_p1e)=$&gate_mid fall=$&k from=$&tmeasure > /dev/null
   meas tran t_strobe when v(xdut.strobe)=$&supply_mid rise=1 from=$&t_sample > /dev/null

@@ -40,14 +40,13 @@ SWING_GAIN_FRACTION = 0.1
 GATE_DENSITY = 2 / 3 * 3.9 * 8.854e-12 / 2.24e-9
 JUNCTION_DENSITY = 1e-3
 
-# Comparator noise is an estimate, not a simulation. During integration the
-# input pair's channel noise is integrated on the dp and dn nodes until the
-# regenerative pair turns on, which refers 2 k T gamma Vov / (C dV) to the
-# input. The values are those of the StrongARM as drawn in the schematic:
-# about 20 fF on each node, an effective Vov of 0.1 V and a swing of 0.4 V.
+# Comparator noise is an estimate, not a simulation. While the StrongARM
+# integrates, its input pair's channel noise collects on dp and dn until they
+# have fallen by about a threshold, which refers 2 k T gamma Vov / (C dV) to
+# the input. C is read from the netlist (gates and junctions, no overlap, so
+# the estimate errs high), with an effective Vov of 0.1 V and dV of 0.4 V.
 NOISE_GAMMA = 1.0
 NOISE_VOV = 0.1
-NOISE_CAPACITANCE = 20e-15
 NOISE_SWING = 0.4
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -65,7 +64,7 @@ NAMES = ["vdd", "vcm", "vrefp", "vrefn", "temperature", "cs1_p", "cs1_n", "cr1_a
          "loss1_bx", "loss2_as", "loss2_bs", "loss2_ax", "loss2_bx", "comparator_offset", "comparator_noise"]
 
 
-class SimulationError(RuntimeError):
+class SimulationError(ValueError):
     pass
 
 
@@ -409,9 +408,11 @@ def mismatch_header(header, seed):
     return text + f"\n.option seed={seed}\n"
 
 
-def comparator_noise(temperature):
+def comparator_noise(temperature, capacitance):
+    if capacitance <= 0:
+        raise SimulationError("the comparator's integration nodes have no capacitance in the netlist")
     kelvin = temperature + 273.15
-    return math.sqrt(2 * BOLTZMANN * kelvin * NOISE_GAMMA * NOISE_VOV / (NOISE_CAPACITANCE * NOISE_SWING))
+    return math.sqrt(2 * BOLTZMANN * kelvin * NOISE_GAMMA * NOISE_VOV / (capacitance * NOISE_SWING))
 
 
 def read_sweep(path):
@@ -487,7 +488,11 @@ def parameters_from_runs(runs, settings, folder):
             raise SimulationError(f"the offset search of seed {seed} did not reproduce its thresholds")
         offsets.append(figure(run, "comparator_offset_mv") * 1e-3)
     values["comparator_offset"] = 3 * statistics.stdev(offsets)
-    values["comparator_noise"] = comparator_noise(settings["temp"])
+    circuits = subcircuits(netlist_paths(settings))
+    if "comparator" not in circuits:
+        raise SimulationError("no comparator found in the netlist")
+    integration = np.mean([node_capacitance(circuits, "comparator", node) for node in ("dp", "dn")])
+    values["comparator_noise"] = comparator_noise(settings["temp"], integration)
 
     values.update(couplings(elements))
     return values

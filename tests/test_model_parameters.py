@@ -236,3 +236,11 @@ def test_missing_netlist_fails(tmp_path):
                           capture_output=True, text=True, env=environment)
     assert done.returncode != 0
     assert "cannot read" in done.stderr
+
+
+def test_comparator_noise_estimate():
+    expected = math.sqrt(2 * 1.380649e-23 * 300.15 * 0.1 / (2e-15 * 0.4))
+    assert mp.comparator_noise(27, 2e-15) == pytest.approx(expected)
+    assert mp.comparator_noise(27, 8e-15) == pytest.approx(expected / 2)
+    with pytest.raises(mp.SimulationError):
+        mp.comparator_noise(27, 0)
