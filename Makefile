@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build layout layout_png test check modulator budget plots signoff ci solver crossed clean
+.PHONY: all build layout layout_png test check modulator budget plots model_plots signoff ci solver crossed clean
 
 all: build
 
@@ -65,6 +65,13 @@ budget:
 
 plots:
 	$(PYTHON) scripts/plot_ntf.py
+
+# Model spectrum and amplitude sweep from the parameters that a model testbench
+# run wrote, for example MODEL_PARAMETERS=build/model-tt/spec/model/tt/parameters/parameters.txt
+MODEL_RUN ?= $(CORNER)
+model_plots:
+	@test -n "$(MODEL_PARAMETERS)" || { echo "model_plots: give MODEL_PARAMETERS=FILE"; exit 1; }
+	$(PYTHON) scripts/plot_model.py $(MODEL_PARAMETERS) --run "$(MODEL_RUN)"
 
 signoff: build
 	status=0; for name in $(CONFIGS); do signoff run signoff/$$name.toml || status=1; done; exit $$status

@@ -39,7 +39,7 @@ module resonator #(parameter int STAGE = 1) (
   // present use
   int pair, crossed;
   bit connected, joined, residual_on;
-  real d, d_start, t_event, tau_event;
+  real y, y_start, t_event, tau_event;
 
   // Half 0 holds sn and drives outp, half 1 holds sp and drives outn. A pair
   // capacitor serves half 0 in straight wiring when it is capacitor p, and in
@@ -96,11 +96,11 @@ module resonator #(parameter int STAGE = 1) (
 
   function automatic void settle();
     real target = settled_output();
-    d = target + (d_start - target) * $exp(-t_event / tau_event);
-    if (d > swing) d = swing;
-    if (d < -swing) d = -swing;
-    out_p = output_level(0, d);
-    out_n = output_level(1, d);
+    y = target + (y_start - target) * $exp(-t_event / tau_event);
+    if (y > swing) y = swing;
+    if (y < -swing) y = -swing;
+    out_p = output_level(0, y);
+    out_n = output_level(1, y);
   endfunction
 
   function automatic void sense();
@@ -117,7 +117,7 @@ module resonator #(parameter int STAGE = 1) (
       q_node[half] = cp * vcm;
       q_top[half] = 0.0;
     end
-    d = 0.0;
+    y = 0.0;
     connected = 0;
     joined = 0;
     out_p = vcm;
@@ -130,7 +130,7 @@ module resonator #(parameter int STAGE = 1) (
     crossed = pair_state >> 1;
     connected = 1;
     joined = 0;
-    d_start = d;
+    y_start = y;
     t_event = t_reconnect;
     tau_event = tau_reconnect;
     settle();
@@ -151,7 +151,7 @@ module resonator #(parameter int STAGE = 1) (
   // charge transfer in p2
   function automatic void transfer();
     joined = 1;
-    d_start = d;
+    y_start = y;
     t_event = t_transfer;
     tau_event = tau_transfer;
     settle();
@@ -162,8 +162,8 @@ module resonator #(parameter int STAGE = 1) (
   function automatic void park(int pair_state);
     for (int half = 0; half < 2; half++) begin
       int c = capacitor(half);
-      real node = summing_node(half, d);
-      real level = output_level(half, d);
+      real node = summing_node(half, y);
+      real level = output_level(half, y);
       q_pair[pair][c] = cr[pair][c] * (node - level);
       for (int side = 0; side < 2; side++)
         q_pair[pair][c] += couple_pair[pair][c][side] * (node - y2_now[side]);
@@ -188,9 +188,9 @@ module resonator #(parameter int STAGE = 1) (
         q_pair[pair][c] += couple_pair[pair][c][side] * (node - y2_now[side]);
       q_node[half] = cp * node;
     end
-    d = value;
-    out_p = output_level(0, d);
-    out_n = output_level(1, d);
+    y = value;
+    out_p = output_level(0, y);
+    out_n = output_level(1, y);
   endfunction
 
   // Loss of each state in a dry run of this module with a stored packet and no
@@ -211,7 +211,7 @@ module resonator #(parameter int STAGE = 1) (
       sample(vcm, vcm);
       transfer();
       park(k % 4);
-      parked[k] = d;
+      parked[k] = y;
     end
     for (int k = 4; k < 8; k++) begin
       intrinsic[k % 4] = 1.0 - (-parked[k] / parked[k - 2]);

@@ -19,7 +19,7 @@ TYPICAL = ROOT / "tests" / "cases" / "model_parameters_typical.txt"
 SAMPLES = 65536
 BAND = (98e3, 102e3)
 TONE_OFFSET = 500.0
-DBFS = np.arange(-12.0, -0.9, 0.5)
+DBFS = np.arange(-12.0, 0.1, 0.5)
 SIGNAL_BINS = 2
 
 
