@@ -42,7 +42,7 @@ meas ac ota2_gain_db find gain2 at=1
 * The input that holds each output is a few microvolts near zero, so the
 * tolerances are tightened for the sweeps alone. Each sweep starts from the
 * balanced point, because a start in saturation needs source stepping.
-option reltol=1e-7 vntol=1e-10 abstol=1e-15
+option reltol=1e-6 vntol=1e-9
 set wr_singlescale
 set wr_vecnames
 dc vtarget 0 1.1 5m
