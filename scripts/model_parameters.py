@@ -23,20 +23,18 @@ PAIR_PLATES = ["ap1", "ab1", "ap2", "ab2", "bp1", "bb1", "bp2", "bb2"]
 CS1_PLATES = ["tp", "tn", "bp", "bn"]
 COUPLING_FLOOR = 1e-15
 
-# Packets of the pair run are stored in periods FIRST_PACKET and
-# FIRST_PACKET + 1. The first return of each is left out, because it still
-# drifts with the start-up (0.1 % of the value at tt).
+# The first return of each packet is left out of the pair losses, because it
+# still drifts with the start-up (by 0.1 % of the value at tt).
 FIRST_PACKET = 3
 PAIR_PERIODS = 11
 SMALLEST_PACKET = 0.05
 
-# An OTA leaves its linear range where its incremental gain has fallen to a
-# tenth of the gain at zero output, where its static error grows tenfold.
+# An OTA is taken to leave its linear range where its incremental gain has
+# fallen to a tenth of the gain at zero output.
 SWING_GAIN_FRACTION = 0.1
 
-# summing-node devices, estimates: gate capacitance 2/3 Cox W L in
-# saturation with the oxide of sg13_lv (2.24 nm), drain and source junctions
-# at 1 fF/um2 of their area
+# Device capacitance on a node is estimated as 2/3 Cox W L for a gate in
+# saturation (2.24 nm of oxide) and 1 fF/um2 for a drain or source junction.
 GATE_DENSITY = 2 / 3 * 3.9 * 8.854e-12 / 2.24e-9
 JUNCTION_DENSITY = 1e-3
 
@@ -54,8 +52,7 @@ FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
 
 # ngspice goes on, or exits 0, after each of these
 FAILURES = [re.compile(pattern, re.IGNORECASE) for pattern in (
-    r"timestep too small", r"transient op", r"stepping failed", r"failed!", r"^\s*error\b",
-    r"no convergence", r"aborted")]
+    r"timestep too small", r"transient op", r"failed!", r"^\s*error\b", r"no convergence", r"aborted")]
 
 NAMES = ["vdd", "vcm", "vrefp", "vrefn", "temperature", "cs1_p", "cs1_n", "cr1_a_p", "cr1_a_n", "cr1_b_p",
          "cr1_b_n", "cp1", "cg_p", "cg_n", "cg_p_side", "cg_n_side", "cs2", "cr2", "cp2", "cu", "c1", "c2",
@@ -178,8 +175,8 @@ def read_waveforms(path, names, scale="time"):
     data = data.reshape(-1, len(wanted))
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path}: NaN or infinite value")
-    if scale == "time" and np.any(np.diff(data[:, 0]) <= 0):
-        raise SimulationError(f"{path}: time does not increase")
+    if scale == "time" and np.any(np.diff(data[:, 0]) < 0):
+        raise SimulationError(f"{path}: time runs backwards")
     return {name: data[:, column] for column, name in enumerate([scale] + list(names))}
 
 

@@ -196,10 +196,11 @@ def test_missing_waveforms_fail(tmp_path):
 def test_failed_runs_are_found(tmp_path):
     deck = tmp_path / "run.sp"
     for line in ["doAnalyses: TRAN:  Timestep too small; time = 3.5e-05", "Note: Transient op started",
-                 "Warning: Dynamic gmin stepping failed", "meas tran y_at failed!", "Error: no such vector y1"]:
+                 "meas tran y_at failed!", "Error: no such vector y1", "dc simulation(s) aborted"]:
         deck.with_suffix(".log").write_text(f"Circuit: run\n{line}\nsettle_ns = 4.2e+02\n")
         assert mp.read_run(deck)["failures"]
-    deck.with_suffix(".log").write_text("Circuit: run\nsettle_ns = 4.2e+02\n")
+    deck.with_suffix(".log").write_text("Circuit: run\nWarning: Dynamic gmin stepping failed\n"
+                                        "Note: Source stepping completed\nsettle_ns = 4.2e+02\n")
     run = mp.read_run(deck)
     assert run["failures"] == [] and run["figures"] == {"settle_ns": 420.0}
     assert mp.read_run(deck, returncode=1)["failures"]
