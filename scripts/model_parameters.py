@@ -189,27 +189,38 @@ def crossings(time, values, level, falling):
 
 
 def period_edges(time, p1e_gate, p2e_gate, selects, level, start):
-    """The falls of p1e and p2e of each period from start on, and the state of the pair in its p2.
+    """Falls of p1e and p2e and the pair state of each period from start on, and the count of periods filled in.
 
-    Period n is the one whose p1e falls at about (n + 0.5) / fs after start.
-    Every period up to the last p2e fall must have exactly one fall of each.
-    The state is the index in STATES of the one select that is high midway
-    between the two falls, or -1 where none or more than one is.
+    Period n is the one whose p1e falls at about (n + 0.5) / fs after start,
+    and its p2e at about (n + 1) / fs. At power-up the boosted gates can stay
+    low for a period or two, so a fall missing before the first period that
+    has both takes the median place of that fall in the other periods. The
+    state is the index in STATES of the one select that is high midway between
+    the two falls, or -1 where none or more than one is.
     """
-    p1e = crossings(time, p1e_gate, level, falling=True)
-    p2e = crossings(time, p2e_gate, level, falling=True)
-    count = len(p2e)
-    expected = np.arange(count)
-    if count == 0 or len(p1e) < count:
-        raise SimulationError("p1e or p2e never falls, or p2e falls more often than p1e")
-    p1e = p1e[:count]
-    if np.any(abs((p1e - start) * FS - 0.5 - expected) > 0.1) or np.any(abs((p2e - start) * FS - 1 - expected) > 0.1):
-        raise SimulationError("the falls of p1e and p2e are not one each a period from the first clock rise")
+    falls = {}
+    for name, gate, place in (("p1e", p1e_gate, 0.5), ("p2e", p2e_gate, 1.0)):
+        found = crossings(time, gate, level, falling=True)
+        position = (found - start) * FS - place
+        index = np.rint(position).astype(int)
+        if len(found) == 0 or np.any(abs(position - index) > 0.1) or np.any(np.diff(index) != 1) or index[0] < 0:
+            raise SimulationError(f"the falls of {name} are not one each a period from the first clock rise")
+        falls[name] = dict(zip(index, found))
+
+    count = max(falls["p2e"]) + 1
+    complete = [n for n in range(count) if n in falls["p1e"] and n in falls["p2e"]]
+    if not complete or complete != list(range(complete[0], count)):
+        raise SimulationError("a period after the first has no fall of p1e or of p2e")
+    edges = []
+    for name in ("p1e", "p2e"):
+        median = np.median([(falls[name][n] - start) * FS - n for n in complete])
+        edges.append(np.array([falls[name].get(n, start + (n + median) / FS) for n in range(count)]))
+    p1e, p2e = edges
 
     middle = (p1e + p2e) / 2
     high = np.array([np.interp(middle, time, select) > level for select in selects])
     states = np.where(high.sum(axis=0) == 1, high.argmax(axis=0), -1)
-    return p1e, p2e, states
+    return p1e, p2e, states, complete[0]
 
 
 def two_pole_tau(crossover_hz, margin_deg):
@@ -428,8 +439,7 @@ def block_runs(folder, settings):
         seeded.write_text(mismatch_header(header, seed))
         runs.append((f"comparator_seed{seed}", compose(ROOT / "benches/comparator_offset.sp", folder, settings,
                                                        f"comparator_seed{seed}", header=seeded)))
-    for name in ("resonator1_loop", "resonator2_loop"):
-        runs.append((name, compose(ROOT / f"benches/{name}.sp", folder, settings, name)))
+    runs.append(("model_loops", compose(ROOT / "benches/model_loops.sp", folder, settings, "model_loops")))
     runs.append(("model_ota", compose(ROOT / "benches/model_ota.sp", folder, settings, "model_ota")))
     return runs
 
@@ -449,12 +459,11 @@ def parameters_from_runs(runs, settings, folder):
     values["ota1_swing"] = swing([rising[:2], falling[:2]])
     values["ota2_swing"] = swing([rising[2:], falling[2:]])
 
+    loops = runs["model_loops"]
     for number in (1, 2):
-        loop = runs[f"resonator{number}_loop"]
-        values[f"tau{number}_transfer"] = two_pole_tau(figure(loop, "dm_crossover_hz"),
-                                                       figure(loop, "dm_phase_margin_deg"))
-        values[f"tau{number}_reconnect"] = two_pole_tau(figure(loop, "p1_crossover_hz"),
-                                                        figure(loop, "p1_dm_phase_margin_deg"))
+        for event, phase in (("transfer", "p2"), ("reconnect", "p1")):
+            values[f"tau{number}_{event}"] = two_pole_tau(figure(loops, f"loop{number}_{phase}_crossover_hz"),
+                                                          figure(loops, f"loop{number}_{phase}_margin_deg"))
 
     level = (settings["vcm"] + settings["vdd"]) / 2
     names = ["y1", "y2", "v(g_p1e)", "v(g_p2e)", "v(g_as)", "v(g_bs)", "v(g_ax)", "v(g_bx)", "v(clk)"]
@@ -462,8 +471,8 @@ def parameters_from_runs(runs, settings, folder):
     start = crossings(waves["time"], waves["v(clk)"], settings["vdd"] / 2, falling=False)
     if len(start) == 0:
         raise SimulationError("the clock never rose in the pair run")
-    p1e, p2e, states = period_edges(waves["time"], waves["v(g_p1e)"], waves["v(g_p2e)"],
-                                    [waves[f"v(g_{state})"] for state in STATES], level, start[0])
+    p1e, p2e, states, _ = period_edges(waves["time"], waves["v(g_p1e)"], waves["v(g_p2e)"],
+                                       [waves[f"v(g_{state})"] for state in STATES], level, start[0])
     if len(p2e) < FIRST_PACKET + 8:
         raise SimulationError(f"the pair run holds {len(p2e)} periods, {FIRST_PACKET + 8} are needed")
     for number in (1, 2):

@@ -24,14 +24,14 @@ COLUMNS = ["period", "state", "u", "y2p", "y2n", "bit", "y1_p1", "y1_p2"]
 
 
 def replay_samples(waves, vdd, vcm):
-    """One row a period from power-up: the values at the falls of p1e and p2e, the bit and the pair state."""
+    """One row a period from power-up, the count of periods whose gate falls were filled in, and of those before the pair counter started."""
     time = waves["time"]
     start = crossings(time, waves["v(clk)"], vdd / 2, falling=False)
     if len(start) == 0:
         raise SimulationError("the clock never rose")
     selects = [waves[f"v(xdut.g_{state})"] for state in STATES]
-    p1e, p2e, states = period_edges(time, waves["v(xdut.g_p1e)"], waves["v(xdut.g_p2e)"], selects,
-                                    (vcm + vdd) / 2, start[0])
+    p1e, p2e, states, filled = period_edges(time, waves["v(xdut.g_p1e)"], waves["v(xdut.g_p2e)"], selects,
+                                            (vcm + vdd) / 2, start[0])
 
     # The pair counter starts within the first periods, where no select is
     # high yet, so those periods take the states that lead to its first one.
@@ -46,7 +46,7 @@ def replay_samples(waves, vdd, vcm):
     bits = np.where(at(p2e, "v(bit)") > at(p2e, "v(vdd)") / 2, 1, -1)
     return [{"period": n, "state": int(states[n]), "u": at(p1e[n], "replay_u"), "y2p": at(p1e[n], "v(xdut.y2p)"),
              "y2n": at(p1e[n], "v(xdut.y2n)"), "bit": int(bits[n]), "y1_p1": at(p1e[n], "replay_y1"),
-             "y1_p2": at(p2e[n], "replay_y1")} for n in range(len(p2e))], valid[0]
+             "y1_p2": at(p2e[n], "replay_y1")} for n in range(len(p2e))], filled, valid[0]
 
 
 def write_samples(path, rows):
@@ -117,10 +117,12 @@ def main():
 
     samples = folder / "replay_samples.txt"
     try:
-        rows, counter_start = replay_samples(read_waveforms(folder / "replay_waves.txt", WAVES), settings["vdd"],
-                                             settings["vcm"])
+        rows, filled, counter_start = replay_samples(read_waveforms(folder / "replay_waves.txt", WAVES),
+                                                     settings["vdd"], settings["vcm"])
         write_samples(samples, rows)
         print(f"replay samples of {len(rows)} periods written to {samples}")
+        if filled:
+            print(f"p1e or p2e did not fall in the first {filled} periods, so they are sampled at the median places")
         if counter_start:
             print(f"no pair select was high in the first {counter_start} periods, so their states follow the sequence")
     except SimulationError as error:

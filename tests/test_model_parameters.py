@@ -153,14 +153,23 @@ def test_period_edges_known_instants():
     p2e = gate(time, start + (n + 0.5) * PERIOD + 30e-9, p2e_fall)
     selects = [gate(time, start + np.arange(k, periods, 4) * PERIOD + 25e-9,
                     start + np.arange(k + 1, periods + 1, 4) * PERIOD) for k in range(4)]
-    found_p1e, found_p2e, states = mp.period_edges(time, p1e, p2e, selects, 0.9, start)
+    found_p1e, found_p2e, states, filled = mp.period_edges(time, p1e, p2e, selects, 0.9, start)
     assert found_p1e == pytest.approx(p1e_fall, abs=1e-12)
     assert found_p2e == pytest.approx(p2e_fall, abs=1e-12)
     assert list(states) == [0, 1, 2, 3, 0, 1]
+    assert filled == 0
 
-    # a period with no p2e fall, or a late first clock rise, shifts the count
+    # p1e stays low in the first period of the power-up
+    late = gate(time, start + n[1:] * PERIOD + 20e-9, p1e_fall[1:])
+    found_p1e, found_p2e, _, filled = mp.period_edges(time, late, p2e, selects, 0.9, start)
+    assert filled == 1
+    assert found_p1e == pytest.approx(p1e_fall, abs=1e-12)
+    assert found_p2e == pytest.approx(p2e_fall, abs=1e-12)
+
+    # a fall missing after the first complete period, or a late first clock rise
+    skipped = np.delete(np.arange(periods), 3)
     with pytest.raises(mp.SimulationError):
-        mp.period_edges(time, p1e, gate(time, p2e_fall[1:] - 1e-6, p2e_fall[1:]), selects, 0.9, start)
+        mp.period_edges(time, p1e, gate(time, p2e_fall[skipped] - 1e-6, p2e_fall[skipped]), selects, 0.9, start)
     with pytest.raises(mp.SimulationError):
         mp.period_edges(time, p1e, p2e, selects, 0.9, start + PERIOD)
 

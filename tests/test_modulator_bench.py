@@ -47,8 +47,8 @@ def waves(first_select=1, periods=PERIODS):
 
 def test_samples_at_the_edges():
     found, p1e, p2e = waves()
-    rows, counter_start = mb.replay_samples(found, 1.2, 0.6)
-    assert counter_start == 1
+    rows, filled, counter_start = mb.replay_samples(found, 1.2, 0.6)
+    assert filled == 0 and counter_start == 1
     assert [row["period"] for row in rows] == list(range(PERIODS))
     assert [row["state"] for row in rows] == [3, 0, 1, 2, 3, 0, 1]
     assert [row["bit"] for row in rows] == BITS
@@ -76,7 +76,7 @@ def test_a_missing_period_fails():
 
 def test_sample_file_reads_back(tmp_path):
     found, _, _ = waves()
-    rows, _ = mb.replay_samples(found, 1.2, 0.6)
+    rows, _, _ = mb.replay_samples(found, 1.2, 0.6)
     path = tmp_path / "samples.txt"
     mb.write_samples(path, rows)
     lines = path.read_text().splitlines()
