@@ -51,10 +51,10 @@ vbit bit_src 0 0
 rbit bit_src bit 1k
 vbitb bitb_src 0 pwl(0 0 {start + 0.1u} 0 {start + 0.101u} {vdd} {start + 5.05u} {vdd} {start + 5.051u} 0)
 rbitb bitb_src bitb 1k
-vxp x1p_src 0 pwl(0 0 1u {vcm} {start + 0.02u} {vcm} {start + 0.022u} {vcm + packet / 2} {start + 3.8u} {vcm + packet / 2}
-+ {start + 3.802u} {vcm})
-vxn x1n_src 0 pwl(0 0 1u {vcm} {start + 0.02u} {vcm} {start + 0.022u} {vcm - packet / 2} {start + 3.8u} {vcm - packet / 2}
-+ {start + 3.802u} {vcm})
+vxp x1p_src 0 pwl(0 0 1u {vcm} {start + 0.02u} {vcm} {start + 0.022u} {vcm + packet / 2}
++ {start + 3.8u} {vcm + packet / 2} {start + 3.802u} {vcm})
+vxn x1n_src 0 pwl(0 0 1u {vcm} {start + 0.02u} {vcm} {start + 0.022u} {vcm - packet / 2}
++ {start + 3.8u} {vcm - packet / 2} {start + 3.802u} {vcm})
 rxp x1p_src x1p 1k
 rxn x1n_src x1n 1k
 

@@ -128,9 +128,10 @@ def compose(bench, folder, settings, name, header=None, params=None):
 
 def simulate(deck):
     """One ngspice run in the deck's folder: its log, printed figures, failures and CPU seconds."""
+    # line buffering keeps the notes on standard error beside the output they follow
     with open(deck.with_suffix(".log"), "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], stdout=log_file, stderr=subprocess.STDOUT,
-                                   cwd=deck.parent)
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], stdout=log_file,
+                                   stderr=subprocess.STDOUT, cwd=deck.parent)
         _, status, usage = os.wait4(process.pid, 0)
     return read_run(deck, os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime)
 
@@ -239,7 +240,7 @@ def two_pole_tau(crossover_hz, margin_deg):
 
 
 def swing(sweeps):
-    """Smallest output of the sweeps from zero at which the incremental gain falls below SWING_GAIN_FRACTION of its start.
+    """Smallest output of the sweeps from zero at which the gain falls below SWING_GAIN_FRACTION of its start.
 
     Each sweep is a pair of arrays: the differential output and the input it needed.
     """
@@ -342,7 +343,8 @@ def capacitors(settings):
     groups = {}
     for path in netlist_paths(settings):
         groups.update(read_netlist(path))
-    wanted = {"resonator1": ["cs", "cra", "crb", "cg"], "resonator2": ["cs", "cra", "crb"], "summer": ["cu", "c1", "c2"]}
+    wanted = {"resonator1": ["cs", "cra", "crb", "cg"], "resonator2": ["cs", "cra", "crb"],
+              "summer": ["cu", "c1", "c2"]}
     for group, names in wanted.items():
         for name in names:
             for side in "pn":

@@ -24,7 +24,11 @@ COLUMNS = ["period", "state", "u", "y2p", "y2n", "bit", "y1_p1", "y1_p2"]
 
 
 def replay_samples(waves, vdd, vcm):
-    """One row a period from power-up, the count of periods whose gate falls were filled in, and of those before the pair counter started."""
+    """Rows of the sample file, one a period from power-up, with the counts of leading periods filled in.
+
+    The first count is of periods whose gate falls were missing, the second of
+    those before the pair counter started.
+    """
     time = waves["time"]
     start = crossings(time, waves["v(clk)"], vdd / 2, falling=False)
     if len(start) == 0:
