@@ -284,6 +284,19 @@ def pair_losses(values, states, first):
     return {state: float(np.mean(found)) for state, found in losses.items()}
 
 
+def pair_offsets(values, states, first):
+    """The same ring read as a step added at each use, w(n + 2) + w(n), in V for each state.
+
+    A step that keeps its sign whatever the stored value is a charge added at
+    each use, not a loss, and shows as losses of opposite sign in the states
+    that hold values of opposite sign.
+    """
+    offsets = {state: [] for state in STATES}
+    for n in range(first + 2, len(values) - 2):
+        offsets[STATES[states[n + 2]]].append(values[n + 2] + values[n])
+    return {state: float(np.mean(found)) for state, found in offsets.items() if found}
+
+
 def subcircuits(paths):
     """Element lines of every subcircuit in the files, by name, continuation lines joined."""
     found, name = {}, None
@@ -481,6 +494,8 @@ def parameters_from_runs(runs, settings, folder):
         stored = np.interp(p2e, waves["time"], waves[f"y{number}"])
         for state, loss in pair_losses(stored, states, FIRST_PACKET).items():
             values[f"loss{number}_{state}"] = loss
+        for state, offset in pair_offsets(stored, states, FIRST_PACKET).items():
+            values[f"pair_step{number}_{state}"] = offset
 
     # each event runs from the edge that starts it to the fall that samples it
     p2e_rise = crossings(waves["time"], waves["v(g_p2e)"], level, falling=False)
@@ -540,7 +555,7 @@ def make_parameters(folder, jobs=2, out=sys.stdout):
     path = folder / "parameters.txt"
     write_parameters(path, values, settings["corner"])
     for name, value in values.items():
-        print(f"parameter_{name} = {value:.6g}", file=out)
+        print(f"{'' if name.startswith('pair_step') else 'parameter_'}{name} = {value:.6g}", file=out)
     return path
 
 

@@ -124,6 +124,16 @@ def test_pair_losses_by_state():
     assert found == pytest.approx(losses)
 
 
+def test_pair_offsets_of_a_constant_step():
+    states = np.array([-1, 0, 1, 2, 3, 0, 1, 2, 3, 0, 1])
+    values = [0.0, 0.0, 0.0, 0.26, -0.12]
+    for n in range(5, len(states)):
+        values.append(-values[n - 2] + 0.0015)
+    assert mp.pair_offsets(np.array(values), states, 3) == pytest.approx({state: 0.0015 for state in mp.STATES})
+    losses = mp.pair_losses(np.array(values), states, 3)
+    assert losses["as"] * losses["ax"] < 0
+
+
 def test_pair_losses_fail_on_a_missing_return_or_sequence():
     states = np.array([-1, 0, 1, 2, 3, 0, 1, 2, 3, 0, 1])
     values = np.array([0, 0, 0, 0.26, 0.25, -0.26, -0.25, 0.26, 0.25, -0.26, 0.25])
