@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import loop
 import model
 
 TYPICAL = Path(__file__).resolve().parent / "cases" / "model_parameters_typical.txt"
@@ -110,3 +111,28 @@ def test_parameter_reader_rejects(tmp_path, change, message):
     result = parameter_run(tmp_path, change(TYPICAL.read_text()))
     assert result.returncode != 0
     assert message in result.stdout + result.stderr
+
+
+def ideal_parameters(tmp_path, cg_sides=(-1, 1)):
+    values = dict(line.split() for line in TYPICAL.read_text().splitlines() if line and not line.startswith("#"))
+    values.update(ota1_gain="1e12", ota2_gain="1e12", comparator_offset="0", comparator_noise="0",
+                  cg_p_side=str(cg_sides[0]), cg_n_side=str(cg_sides[1]))
+    values.update({name: "0" for name in values if name.startswith("loss") or name.startswith("coupling")})
+    path = tmp_path / "ideal.txt"
+    path.write_text("".join(f"{name} {value}\n" for name, value in values.items()))
+    return path, {name: float(value) for name, value in values.items()}
+
+
+@pytest.mark.parametrize("cg_sides, sign", [((-1, 1), 1), ((1, -1), -1)])
+def test_ideal_model_follows_the_loop_equations(tmp_path, cg_sides, sign):
+    parameters, values = ideal_parameters(tmp_path, cg_sides)
+    out = tmp_path / "bits.txt"
+    model.simulate_bits(modulator_binary(), parameters, -3.0, SAMPLES, out)
+    measured = model.sndr_db(model.read_values(out), model.tone_frequency(SAMPLES))
+
+    n = np.arange(SAMPLES)
+    u = 10 ** (-3 / 20) * np.sin(2 * np.pi * model.tone_frequency(SAMPLES) * (n + 0.5) / FS)
+    coefficients = (values["cs1_p"] / values["cr1_a_p"], values["cs2"] / values["cr2"], values["c1"] / values["cu"],
+                    values["c2"] / values["cu"], sign * values["cg_p"] / values["cs1_p"])
+    bits, _, _ = loop.simulate(u[:, None], *coefficients)
+    assert measured == pytest.approx(model.sndr_db(bits[:, 0], model.tone_frequency(SAMPLES)), abs=0.3)
