@@ -46,6 +46,7 @@ def main():
     temperature = next((line.split()[1] for line in text.splitlines() if line.startswith("temperature ")), "?")
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    stamp = {"Software": "scripts/plot_model.py", "Description": f"model, {args.run}, from {parameters.name}"}
 
     # spectrum around fs/4
     frequencies = np.fft.rfftfreq(model.SAMPLES, 1 / FS)
@@ -57,11 +58,11 @@ def main():
     axes.set_xlabel("frequency offset from fs/4 (kHz)")
     axes.set_ylabel("dBFS")
     axes.set_ylim(-160, 5)
-    axes.set_title(f"model, {args.run}, {temperature} C: {level:g} dBFS, "
-                   f"{'+' if worse > 0 else '-'}3 sigma offset, SNDR {best:.1f} dB", fontsize=9)
+    axes.set_title(f"model, {args.run}, {temperature} C\n{level:g} dBFS, "
+                   f"{'+' if worse > 0 else '-'}3 sigma comparator offset, SNDR {best:.1f} dB", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(out / "model_spectrum.png")
+    figure.savefig(out / "model_spectrum.png", metadata=stamp)
     plt.close(figure)
 
     # sndr against amplitude
@@ -71,11 +72,11 @@ def main():
     axes.axhline(64, color="grey", linewidth=0.8)
     axes.set_xlabel("input amplitude (dBFS)")
     axes.set_ylabel("SNDR in 98 to 102 kHz (dB)")
-    axes.set_title(f"model, {args.run}, {temperature} C: peak {best:.1f} dB at {level:g} dBFS", fontsize=9)
+    axes.set_title(f"model, {args.run}, {temperature} C\npeak {best:.1f} dB at {level:g} dBFS", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(out / "model_sndr.png")
+    figure.savefig(out / "model_sndr.png", metadata=stamp)
     plt.close(figure)
     print(f"sndr_peak_db = {best:.2f}")
 
