@@ -36,20 +36,26 @@ xmt1n tn2 g_p1e vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 xmt2p tp2 g_p2e vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmt2n tn2 g_p2e vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Packets in periods first and first + 1, one into each pair: bitb high adds
-* k1 (u + 0.6 V) to resonator1, and x1 at 0.2 V through p1 adds 0.12 V to
-* resonator2. bit and bitb both low keep the dac open.
+* Packets in periods first and first + 1, one into each pair. The dac is
+* driven with bit high throughout and u held at vrefp - vrefn, so that a
+* period adds no charge. With the dac open instead, the floating bottom plates
+* of Cs1 added a step of about 1.4 mV to every use at tt, which the modulator
+* never sees. u at 0 through the p1 of the packet periods adds k1 (u - 0.6 V),
+* and x1 at 0.2 V through p1 adds 0.12 V to resonator2.
 .param first=3
 .param periods=11
 .param packet=0.2
 .param start={first * 2.5u}
-vinp inp_src 0 pwl(0 0 1u {vcm})
-vinn inn_src 0 pwl(0 0 1u {vcm})
+.param idle={(vrefp - vrefn) / 2}
+vinp inp_src 0 pwl(0 0 1u {vcm + idle} {start + 0.02u} {vcm + idle} {start + 0.022u} {vcm}
++ {start + 3.8u} {vcm} {start + 3.802u} {vcm + idle})
+vinn inn_src 0 pwl(0 0 1u {vcm - idle} {start + 0.02u} {vcm - idle} {start + 0.022u} {vcm}
++ {start + 3.8u} {vcm} {start + 3.802u} {vcm - idle})
 rinp inp_src inp 1k
 rinn inn_src inn 1k
-vbit bit_src 0 0
+vbit bit_src 0 pwl(0 0 1u {vdd})
 rbit bit_src bit 1k
-vbitb bitb_src 0 pwl(0 0 {start + 0.1u} 0 {start + 0.101u} {vdd} {start + 5.05u} {vdd} {start + 5.051u} 0)
+vbitb bitb_src 0 0
 rbitb bitb_src bitb 1k
 vxp x1p_src 0 pwl(0 0 1u {vcm} {start + 0.02u} {vcm} {start + 0.022u} {vcm + packet / 2}
 + {start + 3.8u} {vcm + packet / 2} {start + 3.802u} {vcm})
