@@ -531,8 +531,9 @@ def write_parameters(path, values, corner):
     path.write_text("\n".join(lines) + "\n")
 
 
-def make_parameters(folder, jobs=2, out=sys.stdout):
+def make_parameters(folder, jobs=2, out=None):
     """Block runs at the corner that signoff sets, in folder; writes and returns folder/parameters.txt."""
+    out = out or sys.stdout
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     settings = corner_settings()
