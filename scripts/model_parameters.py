@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from budget import picofarads, read_netlist, spice_number
-from noise_bench import instances_of
+from noise_bench import flatten, instances_of
 
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
@@ -81,19 +81,6 @@ def corner_settings():
             raise SimulationError(f"cannot read {settings[name]}")
     settings["resonator1"] = instances_of(settings["netlist"], "resonator1")
     return settings
-
-
-def flatten(text, resonator1_instances):
-    """Names below xres1 as the extraction spells them, where the netlist flattens that instance."""
-    if resonator1_instances is None:
-        return text
-
-    def flat(match):
-        if match.group(1).lower() in resonator1_instances:
-            return match.group(0)
-        return f"xres1.{match.group(1)}_{match.group(2)}"
-
-    return re.sub(r"xres1\.(x\w+)\.(\w+)", flat, text)
 
 
 def compose(bench, folder, settings, name, header=None, params=None):

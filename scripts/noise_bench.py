@@ -60,9 +60,8 @@ def instances_of(netlist, name):
     return found
 
 
-def held_phase(resonator1_instances):
-    """The held-phase lines, with the names inside an extracted resonator1 made flat as the extraction names them."""
-    text = (ROOT / "benches/held_phase.spice").read_text()
+def flatten(text, resonator1_instances):
+    """Names below xres1 as the extraction spells them, where the netlist flattens that instance."""
     if resonator1_instances is None:
         return text
 
@@ -72,6 +71,11 @@ def held_phase(resonator1_instances):
         return f"xres1.{match.group(1)}_{match.group(2)}"
 
     return re.sub(r"xres1\.(x\w+)\.(\w+)", flat, text)
+
+
+def held_phase(resonator1_instances):
+    """The held-phase lines, with the names inside an extracted resonator1 made flat as the extraction names them."""
+    return flatten((ROOT / "benches/held_phase.spice").read_text(), resonator1_instances)
 
 
 def main():
