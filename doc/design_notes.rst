@@ -744,3 +744,88 @@ which the testbenches hold the step under 1 ns. In the sign-off run of
 tt stopped with the step collapsed at 75.07 us and the resonator1 ring
 testbench at 45.07 us. The delay was taken out again, and both items stand in
 the pending list.
+
+Open DAC in the pair-state run
+------------------------------
+
+The first pair-state run of the model's parameter script stored one packet in
+each pair of resonator1 and then held bit and bitb low, as the ring
+testbenches do, so that no period added charge. Read as a loss per pair
+state it gave +0.54, +0.51, -0.57 and -0.52 % at tt (A straight, B straight,
+A crossed, B crossed), the same alternation of 0.2 to 0.9 % that the ring
+testbenches of the drawn resonator1 show, and the model put the SNDR at tt at
+54.7 dB. Read as a step added at each use, the same run gives a constant
++1.4 mV at tt (+0.7 mV at ss_cold, +0.8 to 0.9 mV at ss_hot, +2.1 to 2.3 mV
+at ff_hot), with the same sign in all four states. With both DAC switches
+open the Cs1 bottom plates float, so each p2 moves charge set by the
+switches' own charge and the plate's parasitics rather than by a reference.
+The run now drives the DAC at zero charge (u held at vrefp - vrefn with the
+bit high), which leaves about 0.1 mV a use and state losses under 0.14 %
+(``model_parameters.py`` at 75a36e4, extracted resonator1). The ring
+testbenches still hold the DAC open, so the alternation that design review
+R20 and R25 give to the 4.35 fF from y2p onto pair B is probably the same
+effect. That has not been checked by a ring run with the DAC driven.
+
+Comparator offset in the model SNDR
+-----------------------------------
+
+The model takes the untrimmed comparator offset at three standard
+deviations of five fixed-seed samples at each corner, both signs, and the
+summer refers it to the input about four times larger. With the first
+comparator (input pair 4/0.2 um, regenerative pair 1/0.13 um) that is 35.3,
+42.9, 47.9 and 28.8 mV at tt, ss_cold, ss_hot and ff_hot, and the model gives
+62.23, 61.38, 61.77 and 63.39 dB against the 64 dB row (``signoff sim``
+of the model testbench on a clean clone at 75a36e4). At tt the same model
+gives 67.65 dB with no offset and 62.56 dB with the pair-state losses
+replaced by their mean, so the offset is the cause. A NumPy loop with the
+same offset gives about 62.5 dB.
+
+Larger comparators were tried, each with ``signoff sim`` of
+``comparator_offset`` at five seeds on a copy of the cell (schematic
+comparator):
+
+* input pair 8/0.4 um: sigma 10.3 mV at tt, from 11.8 mV;
+* input pair 8/0.4 um and regenerative pair 2/0.26 um: 6.83 mV at tt, and
+  the model gives 64.70, 63.51, 63.65 and 65.08 dB (``signoff sim`` of the
+  model testbench at 5d8e8a3), with a small-signal delay of 2.15 ns at
+  ss_cold against 2.02 ns;
+* input pair 12/0.5 um and regenerative pair 3/0.4 um: 6.96 mV at ss_hot;
+  and the second comparator with reset and buffer devices of 1/0.26 um and
+  2/0.26 um: 6.39 mV at tt and 8.04 mV at ss_hot.
+
+Beyond the second comparator larger devices no longer lower the offset, so
+something that was not scaled sets the rest, possibly the kickback into the
+100 kOhm and 0.38 pF that model the summer's top plates. It was not traced.
+The samples also lean positive (means of 2 to 4 mV).
+
+Decimator reset
+---------------
+
+The decimator was first written with a synchronous reset and came to 5,541
+cells in the stock flow. Every flip-flop of the kit's standard-cell library
+has an asynchronous reset pin, so the flow tied 459 of those pins high and
+built the synchronous reset from gates in front of every data input. With an
+asynchronous reset, released in step with the clock, the same filter takes
+4,538 cells.
+
+Couplings onto driven plates in the model
+-----------------------------------------
+
+The parameter script passes every extracted capacitance above 1 fF from a y2
+side onto a pair plate or a Cs1 plate to the model. The two found today,
+y2p onto bb1 (4.35 fF, the output-side plate of pair B) and y2p onto bn
+(4.26 fF, the input plate of Cs1), end on plates that a switch or the OTA
+output always drives, so with ideal switches they change no floating charge,
+and the model shows no effect from them. The Cg plate gp also couples 1.88 fF
+onto bb2, and gp follows y2n during p1, which the parameter file has no name
+for. The agreement replay is the check that such a coupling is missed.
+
+Pair losses of resonator2
+-------------------------
+
+In the pair-state run the pair of resonator2 that takes the first packet
+loses 0.19 to 0.34 % a use and the other 0.04 to 0.15 %, and the two swap
+with the state in which the counter starts (ss_cold and ff_hot against tt),
+so the loss follows the order of the packets rather than the pair. The mean
+agrees with the ring testbench (0.11 to 0.24 %). The cause was not found, and
+the model takes the four state losses as measured.

@@ -117,7 +117,12 @@ BENCH --corner CORNER`` unless stated otherwise.
      - serious
      - The model's first resonator is replayed with the transistor run's own
        sampled values.
-     - The model is not built yet. The item stands in the pending list.
+     - ``tests/test_replay.py``: the replay of the model's own 160-period
+       closed-loop run agrees within 0.016 % (limit 0.1 %), and a replay with
+       the input sampled 5 ns late moves the figure to 1.653 % against
+       1.669 % predicted by the ideal resonator's response to the sample
+       differences (model). ``modulator`` replays every corner's own run
+       (R18).
    * - R9
      - The strobe fired on the edge on which Cs1 and Cs2 stop sampling, so
        comparator kickback could reach the sampled charge.
@@ -205,7 +210,13 @@ BENCH --corner CORNER`` unless stated otherwise.
        to be a dependable catch.
      - serious
      - The model fault joins Cg to the wrong side of y2.
-     - The model is not built yet. The item stands in the pending list.
+     - ``tests/faults/cg_wrong_side.patch`` switches the far plates of Cg onto
+       the other side of y2 in the layout script and the schematic. The
+       parameter script reads the sides from the extracted nets, and the
+       model then gives 52.83 dB at tt against 62.23 dB without the patch
+       (``signoff sim`` of the model testbench on patched and clean copies
+       at 5c8fbda, model). signoff reruns model_sndr with it at every
+       corner.
    * - R16
      - resonator2 lost 0.38 % of its stored value a use, where ota2's gain
        explains 0.07 %.
