@@ -9,11 +9,18 @@ from pathlib import Path
 import numpy as np
 
 from budget import CP1, capacitors_from_netlists, feedback_factors, picofarads, value
-from noisefold import contributors, device_densities, inband_power, read_raw, refer_to_input, sampling_ktc
+from noisefold import (device_densities, inband_power, read_raw, refer_from_branch, refer_to_input,
+                       referred_contributors, sampling_ktc)
 
 ROOT = Path(__file__).resolve().parents[1]
 CONTRIBUTORS = 12
 BLOCKS = ["gates", "pair_switches", "resonator1", "resonator2", "summer", "bias_split"]
+
+# Nets of the first sampling branch in the held integrating phase, with the
+# DAC gate nets. A source on any of them reaches y1 with the signal gain
+# Cs1/Cr1, so it is referred through Cr1/Cs1 and not through beta (1 + Cp/Cs1).
+BRANCH_BENCH = {"inp", "inn", "inp_src", "inn_src", "vrefp", "vrefn", "vrp_src", "vrn_src"}
+BRANCH_RESONATOR1 = re.compile(r"xres1\.(tp|tn|bp|bn|gp|gn|na|nb|aa|ab|xbs[pn][._]\w+)$")
 
 DECK = """resonator1 noise with the integrating-phase switches held
 .include "{header}"
@@ -78,6 +85,79 @@ def held_phase(resonator1_instances):
     return flatten((ROOT / "benches/held_phase.spice").read_text(), resonator1_instances)
 
 
+def statements(text):
+    """Netlist lines with continuations joined and comments dropped, as lower-case word lists."""
+    joined = []
+    for line in text.lower().splitlines():
+        line = line.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return [line.split() for line in joined]
+
+
+def element_nets(words):
+    """Terminal nets of one element line, or None for a control line."""
+    kind = words[0][0]
+    if kind == "x":
+        nodes = [word for word in words[1:] if "=" not in word and not word.startswith("{")]
+        return nodes[:-1], nodes[-1]
+    if kind == "m":
+        return words[1:5], words[5]
+    if kind in "rclvidgefb":
+        return words[1:3], None
+    return None
+
+
+def read_scopes(texts):
+    """The top-level elements and every subcircuit as {name: (ports, {element: (nets, cell)})}."""
+    scopes, top, current = {}, {}, None
+    for text in texts:
+        for words in statements(text):
+            if words[0] == ".subckt":
+                current = scopes[words[1]] = ([word for word in words[2:] if "=" not in word], {})
+            elif words[0] == ".ends":
+                current = None
+            elif not words[0].startswith("."):
+                nets = element_nets(words)
+                if nets is not None:
+                    (current[1] if current is not None else top)[words[0]] = nets
+    return top, scopes
+
+
+def device_nets(device, top, scopes):
+    """The bench-level nets that the noise source named by ngspice touches.
+
+    A name such as n.xres1.x154.nsg13_lv_nmos is walked down through the
+    project's subcircuits, and the first instance of a PDK cell gives the nets.
+    """
+    path = device.split(".")[1:] if "." in device else [device]
+    elements, mapping, prefix = top, {}, ""
+    for depth, name in enumerate(path):
+        if name not in elements:
+            raise KeyError(f"{device}: no element {name} below {prefix or 'the bench'}")
+        nets, cell = elements[name]
+        resolved = [mapping.get(net, net if net == "0" else prefix + net) for net in nets]
+        if cell not in scopes or depth == len(path) - 1:
+            return set(resolved)
+        ports, elements = scopes[cell]
+        mapping, prefix = dict(zip(ports, resolved)), prefix + name + "."
+    raise KeyError(f"{device}: the path ends inside a subcircuit")
+
+
+def on_branch(nets):
+    return any(net in BRANCH_BENCH or BRANCH_RESONATOR1.match(net) for net in nets)
+
+
+def branch_devices(devices, texts):
+    """Devices whose noise enters on the first sampling branch, from the nets that each one touches."""
+    top, scopes = read_scopes(texts)
+    return {device for device in devices if on_branch(device_nets(device, top, scopes))}
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     resonator1_instances = instances_of(os.environ["SIGNOFF_NETLIST"], "resonator1")
@@ -106,12 +186,36 @@ def main():
     caps = capacitors_from_netlists([ROOT / "blocks/resonator1.spice", ROOT / "blocks/resonator2.spice",
                                      ROOT / "blocks/summer.spice"])
     beta, _ = feedback_factors(caps, corner)
-    cs1 = value(caps, "cs1", corner) * 1e-12
+    cs1, cr1 = (value(caps, name, corner) * 1e-12 for name in ("cs1", "cr1"))
 
     def refer(psd):
         return refer_to_input(psd, beta, CP1 * 1e-12, cs1)
 
-    ota = inband_power(data[:, 0], refer(data[:, 1]))
+    def refer_branch(psd):
+        return refer_from_branch(psd, cr1, cs1)
+
+    # classify every source by the nets it touches
+    names, values = read_raw(folder / "noise.raw")
+    freq = values[:, names.index("frequency")]
+    densities = device_densities(names, values)
+    texts = [(folder / "held_phase.spice").read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text()]
+    texts += [(ROOT / f"blocks/{name}.spice").read_text() for name in BLOCKS
+              if not (name == "resonator1" and resonator1_instances is not None)]
+    try:
+        branch = branch_devices(densities, texts)
+    except KeyError as error:
+        sys.exit(f"noise_bench: cannot place a noise source ({error})")
+
+    # the devices must account for the whole output spectrum
+    spectrum = inband_power(data[:, 0], data[:, 1])
+    listed = inband_power(freq, sum(density ** 2 for density in densities.values()))
+    if abs(listed / spectrum - 1) > 0.01:
+        sys.exit(f"noise_bench: the devices give {listed:.4g} V^2 in band against {spectrum:.4g} V^2 in the spectrum")
+
+    ranked = referred_contributors(freq, densities, branch, refer, refer_branch)
+    flicker = dict(referred_contributors(freq, device_densities(names, values, generator="_flicker"), branch,
+                                         refer, refer_branch))
+    ota = sum(power for _, power in ranked)
     ktc = sampling_ktc(min(picofarads(cap, corner) for cap in caps["cs1"].values()) * 1e-12,
                        float(os.environ["SIGNOFF_TEMP"]) + 273.15)
     for line in done.stdout.splitlines():
@@ -122,17 +226,16 @@ def main():
     print(f"ktc_noise_uvrms = {np.sqrt(ktc) * 1e6:.3f}")
     print(f"input_noise_uvrms = {np.sqrt(ota + ktc) * 1e6:.3f}")
 
-    names, values = read_raw(folder / "noise.raw")
-    freq = values[:, names.index("frequency")]
-    ranked = contributors(freq, device_densities(names, values), refer)
-    flicker = dict(contributors(freq, device_densities(names, values, generator="_flicker"), refer))
     print(f"largest in-band contributors, input-referred, {os.environ.get('SIGNOFF_CORNER', '')}")
-    print(f"  {'device':<48}{'uVrms':>8}{'share':>8}{'flicker':>9}")
+    print(f"  {'device':<48}{'uVrms':>8}{'share':>8}{'flicker':>9}  entry")
     for device, power in ranked[:CONTRIBUTORS]:
-        print(f"  {device:<48}{np.sqrt(power) * 1e6:8.3f}{100 * power / ota:7.1f}%{100 * flicker.get(device, 0) / power:8.1f}%")
-
-    # the listing must account for the whole folded spectrum
-    print(f"contributor_sum_uvrms = {np.sqrt(sum(power for _, power in ranked)) * 1e6:.3f}")
+        entry = "branch" if device in branch else "summing"
+        print(f"  {device:<48}{np.sqrt(power) * 1e6:8.3f}{100 * power / ota:7.1f}%"
+              f"{100 * flicker.get(device, 0) / power:8.1f}%  {entry}")
+    branch_power = sum(power for device, power in ranked if device in branch)
+    print(f"branch_noise_uvrms = {np.sqrt(branch_power) * 1e6:.3f}")
+    print(f"branch_devices = {len(branch)}")
+    print(f"contributor_sum_uvrms = {np.sqrt(ota) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -33,6 +33,11 @@ def refer_to_input(psd_out, beta, cp, cs):
     return np.asarray(psd_out) * beta**2 * (1 + cp / cs) ** 2
 
 
+def refer_from_branch(psd_out, cr, cs):
+    """Output noise of a source in the sampling branch referred to the input through the signal gain Cs/Cr."""
+    return np.asarray(psd_out) * (cr / cs) ** 2
+
+
 def sampling_ktc(cs, temperature, osr=OSR):
     """In-band differential kT/C power of the sampling phase in V^2."""
     return 2 * BOLTZMANN * temperature / (cs * osr)
@@ -77,6 +82,17 @@ def contributors(freq, densities, scale):
     """In-band power of each device after scale(psd), largest first, as (device, V^2) pairs."""
     powers = {device: inband_power(freq, scale(np.asarray(density) ** 2)) for device, density in densities.items()}
     return sorted(powers.items(), key=lambda item: item[1], reverse=True)
+
+
+def referred_contributors(freq, densities, branch, summing_scale, branch_scale):
+    """In-band power of each device referred from where its noise enters, largest first.
+
+    Devices named in branch take branch_scale, every other device summing_scale.
+    """
+    summing = {device: density for device, density in densities.items() if device not in branch}
+    sampling = {device: density for device, density in densities.items() if device in branch}
+    ranked = contributors(freq, summing, summing_scale) + contributors(freq, sampling, branch_scale)
+    return sorted(ranked, key=lambda item: item[1], reverse=True)
 
 
 def read_psd(path):

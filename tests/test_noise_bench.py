@@ -3,6 +3,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "noise_bench.py"
 
 
@@ -35,3 +37,65 @@ def test_held_phase_names_follow_the_netlist(tmp_path):
     assert "v(xres1.xota.tail)" in kept
     assert "v(xres1.xbsp.top)" in kept
     assert noise_bench.held_phase(None) == kept
+
+
+FLAT = """.subckt resonator1 vdd vss inp inn y2p y2n vrefp vrefn vcm ibias p1 p2 bit bitb g_p1 g_p1e g_p2 g_p2e
++ g_as g_bs g_ax g_bx outp outn
+X0 tp g_p2e sn vss sg13_lv_nmos w=2u l=0.13u
+X1 xota_dn xota_pb vdd vdd sg13_lv_pmos w=2u l=6u
+X2 bp na vrefp vdd sg13_lv_pmos w=4u l=0.13u
+X3 xbsp_gate vdd xbsp_mid vss sg13_lv_nmos w=1u l=0.13u
+X4 ap1 g_as sp vss sg13_lv_nmos w=2u l=0.13u
+X5 tp bp cap_cmim w=8u l=8u
+.ends resonator1
+"""
+
+HIERARCHICAL = """.subckt resonator1 vdd vss inp inn y2p y2n vrefp vrefn vcm ibias p1 p2 bit bitb g_p1 g_p1e g_p2 g_p2e
++ g_as g_bs g_ax g_bx outp outn
+xbsp vdd vss p1 inp bp bootstrap_switch
+xmt2p tp g_p2e sn vss sg13_lv_nmos w=2u l=0.13u
+xota vdd vss sp sn outp outn vcm ibias ota1
+.ends resonator1
+.subckt bootstrap_switch vdd vss clk in out
+xm1 out gate in vss sg13_lv_nmos w=1u l=0.13u
+xm2 top clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends bootstrap_switch
+.subckt ota1 vdd vss inp inn outp outn vcm ibias
+xm1 xp inp tail vss sg13_lv_nmos w=1u l=1u
+.ends ota1
+"""
+
+
+def test_sources_are_placed_by_their_nets(tmp_path):
+    noise_bench = load_script()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FLAT)
+    texts = [noise_bench.held_phase(noise_bench.instances_of(netlist, "resonator1")), FLAT]
+    devices = ["n.xres1.x0.nsg13_lv_nmos", "n.xres1.x1.nsg13_lv_pmos", "n.xres1.x2.nsg13_lv_pmos",
+               "n.xres1.x3.nsg13_lv_nmos", "n.xres1.x4.nsg13_lv_nmos", "r.xres1.x5.r1", "rrp", "rcm"]
+    branch = noise_bench.branch_devices(devices, texts)
+    assert branch == {"n.xres1.x0.nsg13_lv_nmos", "n.xres1.x2.nsg13_lv_pmos", "n.xres1.x3.nsg13_lv_nmos",
+                      "r.xres1.x5.r1", "rrp"}
+
+    top, scopes = noise_bench.read_scopes(texts)
+    assert noise_bench.device_nets("n.xres1.x0.nsg13_lv_nmos", top, scopes) == {"xres1.tp", "g_p2e", "xres1.sn", "0"}
+
+
+def test_hierarchical_resonator1_is_walked_down(tmp_path):
+    noise_bench = load_script()
+    texts = [noise_bench.held_phase(None), HIERARCHICAL]
+    devices = ["n.xres1.xbsp.xm1.nsg13_lv_nmos", "n.xres1.xbsp.xm2.nsg13_lv_pmos", "n.xres1.xmt2p.nsg13_lv_nmos",
+               "n.xres1.xota.xm1.nsg13_lv_nmos"]
+    assert noise_bench.branch_devices(devices, texts) == set(devices[:3])
+
+    top, scopes = noise_bench.read_scopes(texts)
+    assert noise_bench.device_nets(devices[0], top, scopes) == {"xres1.bp", "xres1.xbsp.gate", "inp", "0"}
+
+
+def test_an_unknown_source_fails(tmp_path):
+    noise_bench = load_script()
+    texts = [noise_bench.held_phase(None), HIERARCHICAL]
+    with pytest.raises(KeyError):
+        noise_bench.branch_devices(["n.xres1.xmissing.nsg13_lv_nmos"], texts)
+    with pytest.raises(KeyError):
+        noise_bench.branch_devices(["n.xres1.xota.nsg13_lv_nmos"], texts)

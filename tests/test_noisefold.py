@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from noisefold import contributors, device_densities, fold, inband_power, read_raw, refer_to_input, sampling_ktc
+from noisefold import (contributors, device_densities, fold, inband_power, read_raw, refer_from_branch, refer_to_input,
+                       referred_contributors, sampling_ktc)
 
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "noisefold.py"
 FS = 400e3
@@ -103,3 +104,34 @@ def test_contributors_keep_device_totals_and_their_sum(tmp_path):
 
     flicker = dict(contributors(freq, device_densities(read, values, generator="_flicker"), lambda psd: psd))
     assert list(flicker) == ["n.x.xm5.nsg13_lv_pmos"]
+
+
+def test_branch_and_summing_sources_take_their_own_gain():
+    cr, cs, cg, cp = 2.2e-12, 1e-12, 0.05e-12, 0.3e-12
+    beta = cr / (cr + cs + cg + cp)
+    bandwidth = 20.5 * FS
+    freq, psd = flat(bandwidth)
+    density = np.sqrt(psd)
+    densities = {"xres1.xmt2p": density, "xres1.xota.xm1": density}
+    ranked = referred_contributors(freq, densities, {"xres1.xmt2p"},
+                                   lambda out: refer_to_input(out, beta, cp, cs), lambda out: refer_from_branch(out, cr, cs))
+    folded = 2 * S0 * bandwidth / FS * 4e3
+
+    # a top-plate switch reaches y1 with Cs/Cr, so it comes back with (Cr/Cs)^2 = 4.84
+    assert dict(ranked)["xres1.xmt2p"] == pytest.approx(folded * 4.84, rel=0.01)
+    assert dict(ranked)["xres1.xota.xm1"] == pytest.approx(folded * beta**2 * 1.69, rel=0.01)
+    assert [device for device, _ in ranked] == ["xres1.xmt2p", "xres1.xota.xm1"]
+
+
+def test_ranking_follows_the_referred_power_in_both_orders():
+    freq = np.geomspace(1e3, 50e6, 801)
+    small, large = np.sqrt(S0) * np.ones_like(freq), np.sqrt(4 * S0) * np.ones_like(freq)
+    unity, half = (lambda out: out), (lambda out: out / 16)
+
+    ranked = referred_contributors(freq, {"a": small, "b": large}, {"b"}, unity, half)
+    assert [device for device, _ in ranked] == ["a", "b"]
+    assert ranked[0][1] == pytest.approx(4 * ranked[1][1], rel=1e-9)
+
+    ranked = referred_contributors(freq, {"a": small, "b": large}, {"a"}, unity, half)
+    assert [device for device, _ in ranked] == ["b", "a"]
+    assert ranked[0][1] == pytest.approx(64 * ranked[1][1], rel=1e-9)
