@@ -42,6 +42,9 @@ only), and the other blocks as schematics with estimated wire loads. The
 resonator2 margins and the noise estimate come from the shorter run of the
 testbenches other than the whole modulator at d31c6b5 (`signoff sim
 signoff/modulator.toml` on a fresh clone), whose circuit is that of f222803.
+The noise row was rerun at 2d781ea (`signoff sim signoff/modulator.toml noise`
+at each corner) once the sources of the first sampling branch were referred
+through Cr1/Cs1, which raised it by 0.5 to 0.9 uVrms.
 The model is not built yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
@@ -54,7 +57,7 @@ The model is not built yet.
 | resonator1 common-mode margin, p2 held | at least 55 deg | 67.8 deg | 72.4 deg | 66.9 deg | 64.1 deg | met |
 | resonator2 differential margin, p2 held | at least 55 deg | 71.8 deg | 77.9 deg | 69.7 deg | 65.5 deg | met |
 | resonator2 common-mode margin, p2 held | at least 55 deg | 72.5 deg | 75.1 deg | 66.1 deg | 68.5 deg | met |
-| in-band input noise, an estimate | at most 40 uVrms | 29.6 uVrms | 24.6 uVrms | 31.0 uVrms | 35.4 uVrms | met |
+| in-band input noise, an estimate | at most 40 uVrms | 30.2 uVrms | 25.4 uVrms | 31.9 uVrms | 36.0 uVrms | met |
 | model SNDR, model agreement, decimation filter | | | | | | not built, pending |
 
 ota1's gain in five fixed-seed mismatch samples at tt is 74.50 to 74.73 dB (extracted,
