@@ -21,6 +21,7 @@ BLOCKS = ["gates", "pair_switches", "resonator1", "resonator2", "summer", "bias_
 # Cs1/Cr1, so it is referred through Cr1/Cs1 and not through beta (1 + Cp/Cs1).
 BRANCH_BENCH = {"inp", "inn", "inp_src", "inn_src", "vrefp", "vrefn", "vrp_src", "vrn_src"}
 BRANCH_RESONATOR1 = re.compile(r"xres1\.(tp|tn|bp|bn|gp|gn|na|nb|aa|ab|xbs[pn][._]\w+)$")
+BRANCH_PLATES = {f"xres1.{net}" for net in ("tp", "tn", "bp", "bn", "gp", "gn")}
 
 DECK = """resonator1 noise with the integrating-phase switches held
 .include "{header}"
@@ -158,6 +159,13 @@ def branch_devices(devices, texts):
     return {device for device in devices if on_branch(device_nets(device, top, scopes))}
 
 
+def missing_plates(devices, texts):
+    """Plate nets of Cs1 and Cg that no noise source touches, which means the netlist names them otherwise."""
+    top, scopes = read_scopes(texts)
+    touched = set().union(*(device_nets(device, top, scopes) for device in devices))
+    return sorted(BRANCH_PLATES - touched)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     resonator1_instances = instances_of(os.environ["SIGNOFF_NETLIST"], "resonator1")
@@ -203,8 +211,11 @@ def main():
               if not (name == "resonator1" and resonator1_instances is not None)]
     try:
         branch = branch_devices(densities, texts)
+        missing = missing_plates(densities, texts)
     except KeyError as error:
         sys.exit(f"noise_bench: cannot place a noise source ({error})")
+    if missing:
+        sys.exit(f"noise_bench: no noise source touches {', '.join(missing)}, so the branch cannot be told apart")
 
     # the devices must account for the whole output spectrum
     spectrum = inband_power(data[:, 0], data[:, 1])

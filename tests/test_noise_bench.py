@@ -99,3 +99,18 @@ def test_an_unknown_source_fails(tmp_path):
         noise_bench.branch_devices(["n.xres1.xmissing.nsg13_lv_nmos"], texts)
     with pytest.raises(KeyError):
         noise_bench.branch_devices(["n.xres1.xota.nsg13_lv_nmos"], texts)
+
+
+def test_renamed_plates_are_reported(tmp_path):
+    noise_bench = load_script()
+    texts = [noise_bench.held_phase(None), HIERARCHICAL]
+    devices = ["n.xres1.xbsp.xm1.nsg13_lv_nmos", "n.xres1.xmt2p.nsg13_lv_nmos"]
+    assert noise_bench.missing_plates(devices, texts) == ["xres1.bn", "xres1.gn", "xres1.gp", "xres1.tn"]
+
+    every = HIERARCHICAL.replace("xota vdd", "xmt2n tn g_p2e sp vss sg13_lv_nmos w=2u l=0.13u\n"
+                                 "xmdnn bn aa vrefn vss sg13_lv_nmos w=2u l=0.13u\n"
+                                 "xmg2p gp g_p2 vcm vss sg13_lv_nmos w=0.5u l=0.13u\n"
+                                 "xmg2n gn g_p2 vcm vss sg13_lv_nmos w=0.5u l=0.13u\nxota vdd")
+    texts = [noise_bench.held_phase(None), every]
+    devices += [f"n.xres1.{name}.nsg13_lv_nmos" for name in ("xmt2n", "xmdnn", "xmg2p", "xmg2n")]
+    assert noise_bench.missing_plates(devices, texts) == []
