@@ -829,3 +829,16 @@ with the state in which the counter starts (ss_cold and ff_hot against tt),
 so the loss follows the order of the packets rather than the pair. The mean
 agrees with the ring testbench (0.11 to 0.24 %). The cause was not found, and
 the model takes the four state losses as measured.
+
+Noise of the sampling branch
+----------------------------
+
+The noise testbench referred every device through beta (1 + Cp/Cs1), the
+gain of a source at the summing node. The switches and plates of the Cs1 and
+Cg branch, the DAC switches and the input sampling reach y1 with the signal
+gain Cs1/Cr1, so they were 2.72 times low in amplitude at bcs. The testbench
+now places each noise source by the nets it touches and refers the branch
+sources through Cr1/Cs1. The estimate rises to 30.2, 25.4, 31.9 and
+36.0 uVrms at tt, ss_cold, ss_hot and ff_hot, of which the sampling branch is
+6.4 to 7.9 uVrms (``signoff sim`` of ``noise`` at 1961b31, resonator1 and
+ota1 extracted).

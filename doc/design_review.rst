@@ -231,6 +231,74 @@ BENCH --corner CORNER`` unless stated otherwise.
      - The testbench holds the far plates of Cg on vcm, and a second run
        checks the coupled pair against the loop model.
      - ``resonator1_ring`` in ``make check``.
+   * - R18
+     - A separate agreement testbench would make its own 160-period run,
+       eight long runs in CI, 45 to 100 minutes of wall time on 8 cores.
+     - blocker
+     - ``modulator`` is one command testbench that runs the long deck,
+       makes the model's block runs beside it, and replays the model's
+       first resonator from the run's own samples.
+     - ``modulator`` at every corner in sign-off prints
+       resonator1_peak_error_pct. AGREEMENT_R18
+   * - R22
+     - The noise testbench referred the Cs-branch switches through
+       beta (1 + Cp/Cs) where Cr/Cs applies, 2.72 times low in amplitude.
+     - minor
+     - Each contributor is placed by the nets it touches and referred by the
+       gain from its own node, Cr1/Cs1 for the Cs1 and Cg branch, the DAC
+       switches and the input sampling.
+     - ``tests/test_noisefold.py`` with a known Cr/Cs fails on the old
+       referral. ``noise`` gives 30.2, 25.4, 31.9 and 36.0 uVrms at tt,
+       ss_cold, ss_hot and ff_hot, of which the sampling branch is 6.4 to
+       7.9 uVrms, against 29.6, 24.6, 31.0 and 35.4 uVrms before (``signoff
+       sim`` at 1961b31, resonator1 and ota1 extracted, an estimate).
+   * - R23
+     - Pair-state losses from the two 66 us ring transients inside the
+       model testbench would put the planted model fault past CI's limit.
+     - blocker
+     - An 11-period run with one packet in each pair and y2 held gives the
+       four state losses.
+     - ``model`` at every corner. The block runs take 200 to 241 s of CPU a
+       corner and the whole model testbench 275 to 384 s (``signoff sim`` on
+       a clean clone at 75a36e4).
+   * - R24
+     - A block run that stops inside the modulator command voids every
+       figure of that corner.
+     - serious
+     - Kept on the safe side: the command exits non-zero on any failed
+       simulation, and the block runs are short and hold the step grid of
+       the long run.
+     - ``modulator`` at every corner in sign-off.
+   * - R25
+     - 4.35 fF from y2p onto pair B, driven single-ended, would misfit a
+       loss per pair state by about 1 mV a use.
+     - serious
+     - Cg and every extracted capacitance above 1 fF from a y2 side onto a
+       pair or Cs1 plate are model capacitors read from the netlist.
+     - The parameter script prints them at every corner (y2p onto bb1
+       4.35 fF and onto bn 4.26 fF at tt). Both end on plates that are always
+       driven, so they change no stored charge. In the pair-state run the
+       alternation that was blamed on them came from the open DAC of the
+       testbench. The ring testbenches also leave the DAC open and were not
+       rerun with it driven (design notes, Open DAC in the pair-state run).
+   * - R26
+     - The first transfers after power-up are partial, and a lossless model
+       pole keeps that error for the whole run.
+     - serious
+     - The replay starts from the circuit's y1 in periods 30 and 31 and is
+       compared from period 32 on.
+     - ``modulator`` prints resonator1_peak_error_whole_pct beside the row,
+       the replay of the whole run from empty pairs. AGREEMENT_R26
+   * - R27
+     - Inside a command a measure that finds nothing keeps an older value,
+       so a stale sample could enter the replay.
+     - serious
+     - The command copies every ngspice log to its output, exits non-zero on
+       a failed simulation, and samples the waveforms it wrote with wrdata
+       at instants found on them.
+     - ``tests/test_modulator_bench.py`` (samples of a waveform with a known
+       answer, a swapped edge, a missing file) and ``modulator`` at every
+       corner.
 
 Crossed corners
 ---------------
