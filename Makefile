@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build layout layout_png test check modulator decimator decimator_flow budget plots resonator1_plots signoff ci solver crossed clean
+.PHONY: all build layout layout_png test check modulator decimator decimator_flow budget plots resonator1_plots model_plots signoff ci solver crossed clean
 
 all: build
 
@@ -81,6 +81,13 @@ resonator1_plots: build
 	signoff sim $(CONFIG) resonator1_loop --corner tt --out build/plots/loop
 	$(PYTHON) scripts/plot_resonator1.py build/plots/step/spec/resonator1_step/tt/step.txt \
 	  build/plots/loop/spec/resonator1_loop/tt/loop_gain.txt --label "tt, resonator1 extracted"
+
+# Model spectrum and amplitude sweep from the parameters that a model testbench
+# run wrote, for example MODEL_PARAMETERS=build/model-tt/spec/model/tt/parameters/parameters.txt
+MODEL_RUN ?= $(CORNER)
+model_plots:
+	@test -n "$(MODEL_PARAMETERS)" || { echo "model_plots: give MODEL_PARAMETERS=FILE"; exit 1; }
+	$(PYTHON) scripts/plot_model.py $(MODEL_PARAMETERS) --run "$(MODEL_RUN)"
 
 signoff: build
 	status=0; for name in $(CONFIGS); do signoff run signoff/$$name.toml || status=1; done; exit $$status
