@@ -36,6 +36,12 @@ echo "op_sum_dm_mv = $&op_sum_dm_mv"
 echo "op_out_cm_mv = $&op_out_cm_mv"
 echo "op_out_dm_mv = $&op_out_dm_mv"
 
+* Each phase's point is solved once and then held by the nodesets, so every
+* analysis after it starts on that point. Searched again from the usual
+* nodesets, the point was lost at ss_cold_hv and fs_cold.
+.include benches/held_point.spice
+reset
+
 * integrating phase, differential loop
 ac dec 40 100 100meg
 alterparam dmv = 0
@@ -76,15 +82,17 @@ let cm_crossover_mhz = cm_crossover_hz / 1e6
 print cm_phase_margin_deg cm_crossover_mhz
 
 * reconnection phase, differential loop
-alterparam held = 1
 alterparam cmi = 0
 alterparam dmv = 1
-reset
-op
+
+* gates switched with no reset
+.include benches/held_p1.spice
 let op_p1_sum_cm_mv = 500*(v(xres1.sp) + v(xres1.sn))
 let op_p1_out_cm_mv = 500*(v(y1p) + v(y1n))
 echo "op_p1_sum_cm_mv = $&op_p1_sum_cm_mv"
 echo "op_p1_out_cm_mv = $&op_p1_out_cm_mv"
+.include benches/held_point.spice
+reset
 ac dec 40 100 100meg
 alterparam dmv = 0
 alterparam dmi = 1
