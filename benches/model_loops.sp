@@ -22,14 +22,13 @@ vd2n xres2.xcra_n.1 xres2.ap2 dc 0 ac 0
 id2p 0 xres2.ap1 dc 0 ac 0
 id2n 0 xres2.ap2 dc 0 ac 0
 
-.csparam supply={vdd}
-.csparam boosted={vcm + vdd}
-
 .control
 let pi = 3.14159265
 
 * integrating phase
 op
+.include benches/held_point.spice
+reset
 alter @vc1p[acmag] = 1
 alter @vc1n[acmag] = -1
 ac dec 40 100 100meg
@@ -51,17 +50,10 @@ ac dec 40 100 100meg
 alter @id2p[acmag] = 0
 alter @id2n[acmag] = 0
 
-* The reconnection phase is solved from the integrating phase's point, with
-* no reset, because from scratch resonator2's point fell back to a transient
-* one at ff_hot.
-alter @vp1[dc] = $&supply
-alter @vp2[dc] = 0
-alter @vp2b[dc] = $&supply
-alter @vgp1[dc] = $&boosted
-alter @vgp1e[dc] = $&boosted
-alter @vgp2[dc] = 0
-alter @vgp2e[dc] = 0
-op
+* reconnection phase
+.include benches/held_p1.spice
+.include benches/held_point.spice
+reset
 alter @vc1p[acmag] = 1
 alter @vc1n[acmag] = -1
 ac dec 40 100 100meg

@@ -97,10 +97,10 @@ def compose(bench, folder, settings, name, header=None, params=None):
             path = words[1].strip('"')
             if path == "blocks/resonator1.spice" and settings["resonator1"] is not None:
                 continue
-            if path == "benches/held_phase.spice":
-                held = folder / "held_phase.spice"
-                held.write_text(flatten((ROOT / path).read_text(), settings["resonator1"]))
-                line = f'.include "{held}"'
+            if path.startswith("benches/"):
+                copy = folder / Path(path).name
+                copy.write_text(flatten((ROOT / path).read_text(), settings["resonator1"]))
+                line = f'.include "{copy}"'
             else:
                 line = f'.include "{ROOT / path}"'
         elif words[:1] == [".param"] and params:

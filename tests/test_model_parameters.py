@@ -264,3 +264,17 @@ def test_comparator_noise_estimate():
     assert mp.comparator_noise(27, 8e-15) == pytest.approx(expected / 2)
     with pytest.raises(mp.SimulationError):
         mp.comparator_noise(27, 0)
+
+
+def test_compose_flattens_every_bench_include(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt resonator1 vdd vss\nX0 a b c d sg13_lv_nmos w=1u l=1u\n.ends\n")
+    settings = {"header": str(tmp_path / "header.spice"), "netlist": str(netlist),
+                "resonator1": mp.instances_of(netlist, "resonator1")}
+    deck = mp.compose(ROOT / "benches/model_loops.sp", tmp_path, settings, "model_loops").read_text()
+    for name in ("held_phase.spice", "held_point.spice", "held_p1.spice"):
+        assert f'.include "{tmp_path / name}"' in deck
+        assert "xres1.xota." not in (tmp_path / name).read_text()
+    assert "v(xres1.xota_tail)" in (tmp_path / "held_point.spice").read_text()
+    assert "blocks/resonator1.spice" not in deck
+    assert "benches/" not in deck
