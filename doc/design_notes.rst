@@ -228,6 +228,32 @@ DC loop with a pole far below the crossover. Gmin stepping still failed at
 ss_cold with p2 held, so the held testbenches skip it and reach the operating
 point by source stepping from nodesets on the OTA internal nodes, the bootstrap
 top plates, pair B and the summer's top plates.
+
+ngspice searches the operating point again before every AC analysis, and the
+AC solution left in its vector is no start for that search. The loop
+testbenches searched each phase from the bench nodesets before every analysis.
+With the p1 switches held, resonator2's point at ff_hot came from the
+transient fallback in all three searches of that phase, and that point was no
+DC solution: released to Newton it moved the summing nodes from 558 to 609 mV
+and the tail of ota2 from 212 to 256 mV. The p1 margin of resonator2 at ff_hot
+therefore read 60.0 degrees at 3.11 MHz, where the DC solution gives 59.4
+degrees at 3.20 MHz.
+
+The loop testbenches and the model's loop run now solve each phase once. After
+each search every nodeset is set to the solved level (``held_point.spice``),
+so the later searches of that phase start on the point. The p1 point is found
+from the p2 point with the gates switched and no reset, and dynamic gmin
+stepping is allowed for that search alone (``held_p1.spice``). At tt and
+ff_hot every later search then converges without stepping. At ss_cold and
+ss_hot the searches still go through source stepping, which converges, because
+the extracted nodes of resonator1 have no nodesets. Set on every node of the
+netlist, the nodesets let each search at ss_cold converge directly, but the
+testbench cannot name the extracted nodes.
+
+At the crossed corners ss_cold_hv and fs_cold the p2 point is still reached
+only through the transient fallback, both before and after this change. The
+points that gmin stepping or a start from the p1 point reach there are lost
+again when the next search starts from them. The p1 phase converges there.
 Resonators integrated with the wrong sign
 -----------------------------------------
 
