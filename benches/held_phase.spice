@@ -97,6 +97,18 @@ rdc1nl xres1.ap2 xres1.ab2 11meg noisy=0
 .nodeset v(xres1.xbsn.top)={level_res1_bsn_top} v(xres1.xbsn.gate)={level_res1_bsn_gate}
 .nodeset v(xres1.xbsn.bot)={level_res1_bsn_bot} v(xres1.xbsn.ctl)={level_res1_bsn_ctl}
 
+* inverter chain and gate stack of the same switches
+* From zero these weak inverters threw the search off at ss_cold, where every
+* later search of a phase fell back to source stepping without them.
+.param level_res1_bsp_clkb={held == 1 ? 0 : vdd} level_res1_bsp_clkd={held == 1 ? vdd : 0}
+.param level_res1_bsp_late={held == 1 ? 0 : vdd} level_res1_bsp_mid={held == 1 ? vdd - 0.2 : 0}
+.param level_res1_bsn_clkb={held == 1 ? 0 : vdd} level_res1_bsn_clkd={held == 1 ? vdd : 0}
+.param level_res1_bsn_late={held == 1 ? 0 : vdd} level_res1_bsn_mid={held == 1 ? vdd - 0.2 : 0}
+.nodeset v(xres1.xbsp.clkb)={level_res1_bsp_clkb} v(xres1.xbsp.clkd)={level_res1_bsp_clkd}
+.nodeset v(xres1.xbsp.late)={level_res1_bsp_late} v(xres1.xbsp.mid)={level_res1_bsp_mid}
+.nodeset v(xres1.xbsn.clkb)={level_res1_bsn_clkb} v(xres1.xbsn.clkd)={level_res1_bsn_clkd}
+.nodeset v(xres1.xbsn.late)={level_res1_bsn_late} v(xres1.xbsn.mid)={level_res1_bsn_mid}
+
 * nodes left floating by the held switches: pair b and the summer's top plates
 .param level_res1_bp1={vcm} level_res1_bb1={vcm} level_res1_bp2={vcm} level_res1_bb2={vcm}
 .param level_res2_bp1={vcm} level_res2_bb1={vcm} level_res2_bp2={vcm} level_res2_bb2={vcm}

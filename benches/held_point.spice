@@ -94,6 +94,22 @@ let level = v(xres1.xbsn.bot)
 alterparam level_res1_bsn_bot = $&level
 let level = v(xres1.xbsn.ctl)
 alterparam level_res1_bsn_ctl = $&level
+let level = v(xres1.xbsp.clkb)
+alterparam level_res1_bsp_clkb = $&level
+let level = v(xres1.xbsp.clkd)
+alterparam level_res1_bsp_clkd = $&level
+let level = v(xres1.xbsp.late)
+alterparam level_res1_bsp_late = $&level
+let level = v(xres1.xbsp.mid)
+alterparam level_res1_bsp_mid = $&level
+let level = v(xres1.xbsn.clkb)
+alterparam level_res1_bsn_clkb = $&level
+let level = v(xres1.xbsn.clkd)
+alterparam level_res1_bsn_clkd = $&level
+let level = v(xres1.xbsn.late)
+alterparam level_res1_bsn_late = $&level
+let level = v(xres1.xbsn.mid)
+alterparam level_res1_bsn_mid = $&level
 let level = v(xres1.bp1)
 alterparam level_res1_bp1 = $&level
 let level = v(xres1.bb1)
