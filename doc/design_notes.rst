@@ -243,17 +243,25 @@ The loop testbenches and the model's loop run now solve each phase once. After
 each search every nodeset is set to the solved level (``held_point.spice``),
 so the later searches of that phase start on the point. The p1 point is found
 from the p2 point with the gates switched and no reset, and dynamic gmin
-stepping is allowed for that search alone (``held_p1.spice``). At tt and
-ff_hot every later search then converges without stepping. At ss_cold and
-ss_hot the searches still go through source stepping, which converges, because
-the extracted nodes of resonator1 have no nodesets. Set on every node of the
-netlist, the nodesets let each search at ss_cold converge directly, but the
-testbench cannot name the extracted nodes.
+stepping is allowed for that search alone (``held_p1.spice``). The nodesets
+also cover the inverter chain and gate stack of the bootstrap switches,
+because from zero those weak inverters made every later search at ss_cold fall
+back to source stepping. At tt, ss_cold and ff_hot every later search then
+converges without stepping. At ss_hot the later searches of the p2 phase still
+go through source stepping, which converges at once. In a trial at ss_cold,
+nodesets on every node of the netlist, including the extracted nodes of
+resonator1 that a testbench cannot name, let every p2 search converge
+directly.
 
-At the crossed corners ss_cold_hv and fs_cold the p2 point is still reached
-only through the transient fallback, both before and after this change. The
-points that gmin stepping or a start from the p1 point reach there are lost
-again when the next search starts from them. The p1 phase converges there.
+At the crossed corner fs_cold the p2 phase now converges without stepping and
+the p1 search by gmin stepping. The
+p2 point there is 564 mV on the summing nodes, where the transient fallback
+had given 600 mV, and the common-mode margin of resonator2 reads 75.9 degrees
+in place of 76.0. At ss_cold_hv the first p2 search still ends in the
+transient fallback, before and after this change, but every later p2 search
+converges from that point without stepping, so it is a DC solution. The common-mode margin there reads 74.7 degrees in
+place of 77.0, which came from a separate transient point for each analysis.
+
 Resonators integrated with the wrong sign
 -----------------------------------------
 
