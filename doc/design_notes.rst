@@ -228,6 +228,40 @@ DC loop with a pole far below the crossover. Gmin stepping still failed at
 ss_cold with p2 held, so the held testbenches skip it and reach the operating
 point by source stepping from nodesets on the OTA internal nodes, the bootstrap
 top plates, pair B and the summer's top plates.
+
+ngspice searches the operating point again before every AC analysis, and the
+AC solution left in its vector is no start for that search. The loop
+testbenches searched each phase from the bench nodesets before every analysis.
+With the p1 switches held, resonator2's point at ff_hot came from the
+transient fallback in all three searches of that phase, and that point was no
+DC solution: released to Newton it moved the summing nodes from 558 to 609 mV
+and the tail of ota2 from 212 to 256 mV. The p1 margin of resonator2 at ff_hot
+therefore read 60.0 degrees at 3.11 MHz, where the DC solution gives 59.4
+degrees at 3.20 MHz.
+
+The loop testbenches and the model's loop run now solve each phase once. After
+each search every nodeset is set to the solved level (``held_point.spice``),
+so the later searches of that phase start on the point. The p1 point is found
+from the p2 point with the gates switched and no reset, and dynamic gmin
+stepping is allowed for that search alone (``held_p1.spice``). The nodesets
+also cover the inverter chain and gate stack of the bootstrap switches,
+because from zero those weak inverters made every later search at ss_cold fall
+back to source stepping. At tt, ss_cold and ff_hot every later search then
+converges without stepping. At ss_hot the later searches of the p2 phase still
+go through source stepping, which converges at once. In a trial at ss_cold,
+nodesets on every node of the netlist, including the extracted nodes of
+resonator1 that a testbench cannot name, let every p2 search converge
+directly.
+
+At the crossed corner fs_cold the p2 phase now converges without stepping and
+the p1 search by gmin stepping. The
+p2 point there is 564 mV on the summing nodes, where the transient fallback
+had given 600 mV, and the common-mode margin of resonator2 reads 75.9 degrees
+in place of 76.0. At ss_cold_hv the first p2 search still ends in the
+transient fallback, before and after this change, but every later p2 search
+converges from that point without stepping, so it is a DC solution. The common-mode margin there reads 74.7 degrees in
+place of 77.0, which came from a separate transient point for each analysis.
+
 Resonators integrated with the wrong sign
 -----------------------------------------
 
