@@ -109,7 +109,140 @@ and the bias current come from the bench, and no offset is trimmed.
 Performance
 -----------
 
-FIGURES
+Every figure names its view. Extracted means that ota1 and resonator1 are
+simulated from their extracted layouts (capacitance only) and the other cells
+as schematics with estimated wire loads. Model means the real-number model
+with parameters from block runs at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 11 11 11 11 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - View
+   * - Demodulated amplitude error, -6 dBFS
+     - at most 2 %
+     - 0.030 %
+     - 0.247 %
+     - 0.087 %
+     - 0.207 %
+     - extracted (1)
+   * - Supply power
+     - at most 100 uW
+     - 70.2 uW
+     - 54.4 uW
+     - 58.9 uW
+     - 87.6 uW
+     - extracted (1)
+   * - Peak SNDR in 4 kHz, 65536 samples
+     - at least 64 dB
+     - 64.70 dB
+     - 63.51 dB
+     - 63.65 dB
+     - 65.08 dB
+     - model (2)
+   * - Amplitude of the SNDR peak
+     -
+     - -4.0 dBFS
+     - -4.0 dBFS
+     - -2.5 dBFS
+     - -3.0 dBFS
+     - model (2)
+   * - Model against transistors, peak of y1
+     - at most 10 %
+     - 0.646 %
+     - 0.014 %
+     - 0.055 %
+     - 0.076 %
+     - extracted and model (1)
+   * - ota1 DC gain
+     - at least 60 dB
+     - 74.5 dB
+     - 75.8 dB
+     - 66.7 dB
+     - 70.2 dB
+     - extracted (3)
+   * - resonator1 settling of 300 mV to 0.1 %
+     - at most 800 ns
+     - 428 ns
+     - 393 ns
+     - 621 ns
+     - 580 ns
+     - extracted (3)
+   * - resonator1 phase margin, differential and common mode, p2 held
+     - at least 55 deg
+     - 63.7, 67.8 deg
+     - 72.7, 72.4 deg
+     - 61.6, 66.9 deg
+     - 55.5, 64.1 deg
+     - extracted (4)
+   * - resonator1 differential phase margin, p1 held
+     -
+     - 62.7 deg
+     - 71.4 deg
+     - 60.2 deg
+     - 53.0 deg
+     - extracted (4)
+   * - resonator2 phase margin, differential and common mode, p2 held
+     - at least 55 deg
+     - 71.8, 72.5 deg
+     - 78.0, 75.1 deg
+     - 69.7, 66.1 deg
+     - 65.5, 68.5 deg
+     - extracted (4)
+   * - In-band input noise, an estimate
+     - at most 40 uVrms
+     - 30.2 uVrms
+     - 25.4 uVrms
+     - 31.9 uVrms
+     - 36.0 uVrms
+     - extracted (5)
+   * - y1 differential peak at the sampling instants, continuous
+     -
+     - 0.320, 0.523 V
+     - 0.298, 0.473 V
+     - 0.298, 0.502 V
+     - 0.318, 0.520 V
+     - extracted (1)
+   * - Highest gate-to-channel voltage of a boosted switch
+     - 1.55 V aim at ff_hot
+     - 1.572 V
+     - 1.513 V
+     - 1.377 V
+     - 1.595 V
+     - extracted (1)
+   * - Comparator offset, three standard deviations
+     -
+     - 20.5 mV
+     - 22.9 mV
+     - 26.8 mV
+     - 17.6 mV
+     - schematic (2)
+
+The runs:
+
+1. ``signoff sim signoff/modulator.toml modulator`` at each corner at
+   5d8e8a3, the whole modulator from power-up with its replay.
+2. ``signoff sim`` of ``model`` at each corner at 5d8e8a3. The SNDR is the
+   worse of the comparator offset at plus and minus three standard
+   deviations. The 70 dB stretch row is missed at every corner.
+3. The sign-off run of a fresh clone at f222803 (five mismatch samples of
+   the gain at tt give 74.50 to 74.73 dB).
+4. ``signoff sim`` of ``resonator1_loop`` and ``resonator2_loop`` at
+   9ffeb70.
+5. ``signoff sim`` of ``noise`` at 1961b31, .noise of the held phase folded
+   at 100 kHz plus the sampling kT/C.
+
+The model misses 64 dB at ss_cold and ss_hot. The same model at tt gives
+67.65 dB without the comparator offset, so the untrimmed offset, about four
+times larger at the input than at the comparator, sets the miss. The 70 dB
+stretch row is out of reach for this loop order, whose ideal SQNR is 67.4 to
+67.8 dB. Typical power is 70.2 uW against the 60 uW stretch row.
 
 Curves
 ------
@@ -191,4 +324,137 @@ takes bit 50k + 49. It is formed from bits 50k - 151 to 50k + 45 by the
 197-tap CIC response, with a group delay of 102 bit periods (255 us at
 400 kHz). The first four words after reset are start-up transients.
 
-DECIMATOR_FIGURES
+DECIMATOR_Every figure names its view. Extracted means that ota1 and resonator1 are
+simulated from their extracted layouts (capacitance only) and the other cells
+as schematics with estimated wire loads. Model means the real-number model
+with parameters from block runs at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 11 11 11 11 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - View
+   * - Demodulated amplitude error, -6 dBFS
+     - at most 2 %
+     - 0.030 %
+     - 0.247 %
+     - 0.087 %
+     - 0.207 %
+     - extracted (1)
+   * - Supply power
+     - at most 100 uW
+     - 70.2 uW
+     - 54.4 uW
+     - 58.9 uW
+     - 87.6 uW
+     - extracted (1)
+   * - Peak SNDR in 4 kHz, 65536 samples
+     - at least 64 dB
+     - 64.70 dB
+     - 63.51 dB
+     - 63.65 dB
+     - 65.08 dB
+     - model (2)
+   * - Amplitude of the SNDR peak
+     -
+     - -4.0 dBFS
+     - -4.0 dBFS
+     - -2.5 dBFS
+     - -3.0 dBFS
+     - model (2)
+   * - Model against transistors, peak of y1
+     - at most 10 %
+     - 0.646 %
+     - 0.014 %
+     - 0.055 %
+     - 0.076 %
+     - extracted and model (1)
+   * - ota1 DC gain
+     - at least 60 dB
+     - 74.5 dB
+     - 75.8 dB
+     - 66.7 dB
+     - 70.2 dB
+     - extracted (3)
+   * - resonator1 settling of 300 mV to 0.1 %
+     - at most 800 ns
+     - 428 ns
+     - 393 ns
+     - 621 ns
+     - 580 ns
+     - extracted (3)
+   * - resonator1 phase margin, differential and common mode, p2 held
+     - at least 55 deg
+     - 63.7, 67.8 deg
+     - 72.7, 72.4 deg
+     - 61.6, 66.9 deg
+     - 55.5, 64.1 deg
+     - extracted (4)
+   * - resonator1 differential phase margin, p1 held
+     -
+     - 62.7 deg
+     - 71.4 deg
+     - 60.2 deg
+     - 53.0 deg
+     - extracted (4)
+   * - resonator2 phase margin, differential and common mode, p2 held
+     - at least 55 deg
+     - 71.8, 72.5 deg
+     - 78.0, 75.1 deg
+     - 69.7, 66.1 deg
+     - 65.5, 68.5 deg
+     - extracted (4)
+   * - In-band input noise, an estimate
+     - at most 40 uVrms
+     - 30.2 uVrms
+     - 25.4 uVrms
+     - 31.9 uVrms
+     - 36.0 uVrms
+     - extracted (5)
+   * - y1 differential peak at the sampling instants, continuous
+     -
+     - 0.320, 0.523 V
+     - 0.298, 0.473 V
+     - 0.298, 0.502 V
+     - 0.318, 0.520 V
+     - extracted (1)
+   * - Highest gate-to-channel voltage of a boosted switch
+     - 1.55 V aim at ff_hot
+     - 1.572 V
+     - 1.513 V
+     - 1.377 V
+     - 1.595 V
+     - extracted (1)
+   * - Comparator offset, three standard deviations
+     -
+     - 20.5 mV
+     - 22.9 mV
+     - 26.8 mV
+     - 17.6 mV
+     - schematic (2)
+
+The runs:
+
+1. ``signoff sim signoff/modulator.toml modulator`` at each corner at
+   5d8e8a3, the whole modulator from power-up with its replay.
+2. ``signoff sim`` of ``model`` at each corner at 5d8e8a3. The SNDR is the
+   worse of the comparator offset at plus and minus three standard
+   deviations. The 70 dB stretch row is missed at every corner.
+3. The sign-off run of a fresh clone at f222803 (five mismatch samples of
+   the gain at tt give 74.50 to 74.73 dB).
+4. ``signoff sim`` of ``resonator1_loop`` and ``resonator2_loop`` at
+   9ffeb70.
+5. ``signoff sim`` of ``noise`` at 1961b31, .noise of the held phase folded
+   at 100 kHz plus the sampling kT/C.
+
+The model misses 64 dB at ss_cold and ss_hot. The same model at tt gives
+67.65 dB without the comparator offset, so the untrimmed offset, about four
+times larger at the input than at the comparator, sets the miss. The 70 dB
+stretch row is out of reach for this loop order, whose ideal SQNR is 67.4 to
+67.8 dB. Typical power is 70.2 uW against the 60 uW stretch row.

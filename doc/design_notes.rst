@@ -832,6 +832,12 @@ something that was not scaled sets the rest, possibly the kickback into the
 100 kOhm and 0.38 pF that model the summer's top plates. It was not traced.
 The samples also lean positive (means of 2 to 4 mV).
 
+The second comparator is now the cell. With it the whole modulator ran to
+the end at all four corners and met the amplitude, power and agreement rows
+(``signoff sim`` of ``modulator`` at 5d8e8a3), and the model still misses
+64 dB at ss_cold and ss_hot. A preamplifier or an offset-storing comparator
+is the next step.
+
 Decimator reset
 ---------------
 

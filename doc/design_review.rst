@@ -239,7 +239,11 @@ BENCH --corner CORNER`` unless stated otherwise.
        makes the model's block runs beside it, and replays the model's
        first resonator from the run's own samples.
      - ``modulator`` at every corner in sign-off prints
-       resonator1_peak_error_pct. AGREEMENT_R18
+       resonator1_peak_error_pct: 0.646, 0.014, 0.055 and 0.076 % at tt,
+       ss_cold, ss_hot and ff_hot against the 10 % row, with four long runs
+       and their block runs on 8 cores in 34 to 36 minutes of wall time
+       (``signoff sim`` of ``modulator`` at 5d8e8a3, ota1 and resonator1
+       extracted).
    * - R22
      - The noise testbench referred the Cs-branch switches through
        beta (1 + Cp/Cs) where Cr/Cs applies, 2.72 times low in amplitude.
@@ -288,7 +292,9 @@ BENCH --corner CORNER`` unless stated otherwise.
      - The replay starts from the circuit's y1 in periods 30 and 31 and is
        compared from period 32 on.
      - ``modulator`` prints resonator1_peak_error_whole_pct beside the row,
-       the replay of the whole run from empty pairs. AGREEMENT_R26
+       the replay of the whole run from empty pairs: 59.7, 85.1, 74.0 and
+       0.77 % at tt, ss_cold, ss_hot and ff_hot, against 0.014 to 0.646 %
+       from period 32 (``modulator`` at 5d8e8a3).
    * - R27
      - Inside a command a measure that finds nothing keeps an older value,
        so a stale sample could enter the replay.
@@ -383,7 +389,8 @@ a run that does not finish. The long testbenches (modulator, the rings,
 noise) are not run at these corners.
 
 The results below are schematic figures from ``make crossed``, started at
-commit d4ae7e3. The ota2 and resonator2 figures come from the rerun of
+commit d4ae7e3, with the first comparator (input pair 4/0.2 um), which has
+since been enlarged for its offset. The ota2 and resonator2 figures come from the rerun of
 ``ota2_ac`` and ``resonator2_loop`` after the change to the ota2 sense
 capacitors (commit d144166, ``make crossed CROSSED_BENCHES="ota2_ac
 resonator2_loop"`` with the locked corners added), and the resonator1

@@ -34,34 +34,89 @@ across both stages.
 
 ## Results
 
-Every figure below comes from the sign-off run of a fresh clone at f222803
-(`bash .ci/run`, which runs `signoff run` on each configuration) unless the run
-is named otherwise. ota1 and resonator1 are drawn, so every testbench of
-`signoff/modulator.toml` simulates their extracted netlists (capacitance
-only), and the other blocks as schematics with estimated wire loads. The
-resonator2 margins and the noise estimate come from the shorter run of the
-testbenches other than the whole modulator at d31c6b5 (`signoff sim
-signoff/modulator.toml` on a fresh clone), whose circuit is that of f222803.
-The noise row was rerun at 2d781ea (`signoff sim signoff/modulator.toml noise`
-at each corner) once the sources of the first sampling branch were referred
-through Cr1/Cs1, which raised it by 0.5 to 0.9 uVrms.
-The model is not built yet.
+ota1 and resonator1 are drawn, so every testbench simulates their extracted
+netlists (capacitance only) and the other cells as schematics with estimated
+wire loads. signoff labels a figure schematic while any cell of its testbench
+has no layout, so the table says which cells were extracted. The datasheet
+(`doc/datasheet.rst`) gives the same figures with the curves.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| demodulated amplitude error | at most 2 % | 0.213 % | 0.002 % | 0.087 % | 0.207 % | met |
-| power | at most 100 uW (stretch 60 uW) | 70.2 uW | | | | met (stretch missed) |
-| ota1 DC gain | at least 60 dB | 74.5 dB | 75.8 dB | 66.7 dB | 70.2 dB | met |
-| resonator1 settling of a 300 mV step | at most 800 ns | 428 ns | 393 ns | 621 ns | 580 ns | met |
-| resonator1 differential margin, p2 held | at least 55 deg | 63.7 deg | 72.7 deg | 61.6 deg | 55.5 deg | met |
-| resonator1 common-mode margin, p2 held | at least 55 deg | 67.8 deg | 72.4 deg | 66.9 deg | 64.1 deg | met |
-| resonator2 differential margin, p2 held | at least 55 deg | 71.8 deg | 77.9 deg | 69.7 deg | 65.5 deg | met |
-| resonator2 common-mode margin, p2 held | at least 55 deg | 72.5 deg | 75.1 deg | 66.1 deg | 68.5 deg | met |
-| in-band input noise, an estimate | at most 40 uVrms | 30.2 uVrms | 25.4 uVrms | 31.9 uVrms | 36.0 uVrms | met |
-| model SNDR, model agreement, decimation filter | | | | | | not built, pending |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | View | Status |
+|---|---|---|---|---|---|---|---|
+| demodulated amplitude error | at most 2 % | 0.030 % | 0.247 % | 0.087 % | 0.207 % | E1 | met |
+| power | at most 100 uW (stretch 60 uW) | 70.2 uW | | | | E1 | met (stretch missed) |
+| ota1 DC gain | at least 60 dB | 74.5 dB | 75.8 dB | 66.7 dB | 70.2 dB | E2 | met |
+| ota1 DC gain, five mismatch samples at tt | at least 60 dB | 74.50 to 74.73 dB | | | | E2 | met |
+| resonator1 settling of a 300 mV step | at most 800 ns | 428 ns | 393 ns | 621 ns | 580 ns | E2 | met |
+| resonator1 differential margin, p2 held | at least 55 deg | 63.7 deg | 72.7 deg | 61.6 deg | 55.5 deg | E3 | met |
+| resonator1 common-mode margin, p2 held | at least 55 deg | 67.8 deg | 72.4 deg | 66.9 deg | 64.1 deg | E3 | met |
+| resonator2 differential margin, p2 held | at least 55 deg | 71.8 deg | 78.0 deg | 69.7 deg | 65.5 deg | E3 | met |
+| resonator2 common-mode margin, p2 held | at least 55 deg | 72.5 deg | 75.1 deg | 66.1 deg | 68.5 deg | E3 | met |
+| in-band input noise, an estimate | at most 40 uVrms | 30.2 uVrms | 25.4 uVrms | 31.9 uVrms | 36.0 uVrms | E4 | met |
+| model peak SNDR in 4 kHz | at least 64 dB (stretch 70 dB) | 64.70 dB | 63.51 dB | 63.65 dB | 65.08 dB | M | missed at ss_cold and ss_hot, pending |
+| model against transistors, resonator1 peak | at most 10 % | 0.646 % | 0.014 % | 0.055 % | 0.076 % | E1 | met |
+| decimator testbench failures | 0 | 0 | | | | L | met |
+| decimator unknown outputs after reset | 0 | 0 | | | | L | met |
+| decimator route violations | 0 | 0 | | | | L | met |
+| decimator worst setup and hold slack, 5 % derate | at least 0 ns | 36.06 ns, 0.172 ns | | | | L | met |
 
-ota1's gain in five fixed-seed mismatch samples at tt is 74.50 to 74.73 dB (extracted,
-at least 60 dB). signoff labels a figure schematic while any cell that its
+The views and the runs behind them:
+
+| View | Cells extracted | Run |
+|---|---|---|
+| E1 | ota1, resonator1 | `signoff sim signoff/modulator.toml modulator` at each corner at 5d8e8a3, the comparator of this release |
+| E2 | ota1 (and resonator1 for settling) | sign-off run of a fresh clone at f222803; ota1 and resonator1 are unchanged since, the comparator that loads the settling testbench is not |
+| E3 | ota1, resonator1 | `signoff sim` of `resonator1_loop` and `resonator2_loop` at 9ffeb70 |
+| E4 | ota1, resonator1 | `signoff sim` of `noise` at 1961b31 (Cs-branch sources referred through Cr1/Cs1) |
+| M | none, the model's parameters come from block runs on ota1 and resonator1 extracted | `signoff sim` of `model` at 5d8e8a3 |
+| L | logic and the stock OpenROAD flow | `signoff sim` of `decimator_bench` and `decimator_reset` at 32f538e, `decimator_flow` at d5ea867 |
+
+The model's SNDR is the worse of the comparator offset at plus and minus three
+standard deviations of its five fixed-seed samples at the corner. The same
+model gives 67.65 dB at tt without the offset, and the ideal loop 67.4 to
+67.8 dB, so the offset sets the miss at the slow corners and the 70 dB
+stretch row is out of reach for this loop order (design notes, Comparator
+offset in the model SNDR).
+
+## Use
+
+On a fresh machine with the IHP kit under `$PDK_ROOT`, ngspice and the
+sign-off command installed:
+
+```
+make modulator     # the whole modulator at tt, prints the demodulated amplitude and the power
+bash .ci/run       # installs what is missing, then builds, tests and signs off (make ci)
+```
+
+The whole-modulator run takes about 650,000 to 680,000 Newton iterations at
+each corner with the drawn resonator1, 33 to 36 minutes of CPU on a quiet
+core and twice that on a loaded machine, and `bash .ci/run` on a clean clone
+took 4,822 s of wall time on 8 cores for the sign-off and the checks (at
+f222803), against the 30-minute aim.
+
+`make test` runs the Python tests, `make check` the pair-sequence testbenches
+of both resonators and of the clock generator, and `make budget` prints the
+loop and noise budget. `make decimator` runs the decimator's reset test and
+its testbench, and `make decimator_flow` takes it through the stock OpenROAD
+flow. The tools that `.ci/run` checks for are ngspice, KLayout, Verilator,
+Icarus Verilog, Yosys with read_slang, tclsh, OpenROAD and
+OpenROAD-flow-scripts under `$FLOW_HOME`. `make crossed` runs every block testbench once at eight
+crossed corners outside CI, two runs at a time, in about two hours
+of wall time (doc/design_review.rst).
+
+The project needs the sign-off command `signoff`, installed on the machine.
+It judges every row of the specification at every corner, one configuration
+at a time (`signoff/modulator.toml`, `signoff/ota1.toml` and
+`signoff/resonator1.toml`, the last two for the drawn cells). The last
+line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failure stands in `signoff/pending` with its reason.
+
+The maintained delta-sigma package on PyPI (deltasigma 0.2.2) does not import
+with NumPy 2, so the budget script synthesizes the loop with NumPy and SciPy.
+
+## Details
+
+ota1's gain row is judged on its own drawn cell by `signoff/ota1.toml`.
+signoff labels a figure schematic while any cell that its
 testbench simulates has no layout, so `signoff/resonator1.toml` judges its
 settling row on resonator1 alone (`benches/resonator1_alone.sp`), driven by
 ideal phases at the clock tree's edges and loaded by the summer and a copy of
@@ -70,29 +125,38 @@ resonator2's sampling input. It gives 428.6, 381.7, 628.4 and 578.8 ns
 95f21c0), and `signoff run signoff/resonator1.toml` ends in SIGNOFF PASS
 (fresh clone of d31c6b5).
 
-The whole-modulator run starts from power-up, feeds a -6 dBFS carrier at
-fs/4 through 1 kOhm per side, and demodulates the 128 bits after 32 start-up
-periods. It gives these further figures (sign-off run, extracted resonator1
-and ota1):
+The whole-modulator testbench is a command (`scripts/modulator_bench.py`). It
+runs the plain deck `benches/modulator.sp` from power-up with a -6 dBFS
+carrier at fs/4 through 1 kOhm per side, demodulates the 128 bits after 32
+start-up periods, and makes the model's block runs beside the long run. It
+then replays the model's first resonator with the run's own samples (the Cs1
+input plate at each fall of p1e, y2p and y2n, the bit of each p2), starting
+from the circuit's y1 in periods 30 and 31, and compares the peak of y1 at the
+sampling instants from period 32 on. It gives these further figures (E1):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| demodulated amplitude (0.300 V applied) | 0.3006 V | 0.3000 V | 0.2997 V | 0.3006 V |
-| supply power | 70.2 uW | 54.3 uW | 58.8 uW | 87.5 uW |
-| y1 differential peak at the sampling instants, continuous | 0.320 V, 0.523 V | 0.334 V, 0.484 V | 0.298 V, 0.501 V | 0.318 V, 0.519 V |
-| y2 differential peak at the sampling instants, continuous | 0.265 V, 0.294 V | 0.302 V, 0.337 V | 0.316 V, 0.351 V | 0.256 V, 0.282 V |
-| highest gate-to-channel voltage of a boosted switch | 1.572 V | 1.512 V | 1.377 V | 1.595 V |
-| disturbance of u and y1 at the sampling instant | 103 uV, 112 uV | 100 uV, 175 uV | 84 uV, 132 uV | 71 uV, 116 uV |
-| CPU, time points | 4,713 s, 194,356 | 4,780 s, 194,347 | 4,544 s, 186,915 | 4,541 s, 191,540 |
+| demodulated amplitude (0.300 V applied) | 0.3001 V | 0.2993 V | 0.2997 V | 0.3006 V |
+| supply power | 70.2 uW | 54.4 uW | 58.9 uW | 87.6 uW |
+| y1 differential peak at the sampling instants, continuous | 0.320 V, 0.523 V | 0.298 V, 0.473 V | 0.298 V, 0.502 V | 0.318 V, 0.520 V |
+| y2 differential peak at the sampling instants, continuous | 0.253 V, 0.280 V | 0.295 V, 0.330 V | 0.316 V, 0.352 V | 0.256 V, 0.283 V |
+| highest gate-to-channel voltage of a boosted switch | 1.572 V | 1.513 V | 1.377 V | 1.595 V |
+| disturbance of u and y1 at the sampling instant | 110 uV, 111 uV | 84 uV, 182 uV | 81 uV, 131 uV | 86 uV, 115 uV |
+| replay error from period 32, and over the whole run from empty pairs | 0.646 %, 59.7 % | 0.014 %, 85.1 % | 0.055 %, 74.0 % | 0.076 %, 0.77 % |
+| CPU of the long run, time points, Newton iterations | 2,091 s, 194,264, 674,662 | 2,133 s, 193,457, 681,922 | 2,012 s, 186,462, 649,560 | 2,045 s, 190,964, 654,866 |
+| CPU of the block runs beside it | 325 s | 336 s | 301 s | 312 s |
+
+The replay over the whole run keeps the partial transfers of the power-up,
+when the booster top plates are still low, in its lossless pole (design
+review R26), so it is printed as a design figure beside the row.
 
 The continuous peak of y1 is the kick of the charge transfer at the start of
 p2. The gate bound of 1.55 V applies at ff_hot. The disturbance figures are
 the departure of u and y1 at the fall of p1e from a line through their values
-8 and 4 ns earlier, over 16 periods (design review R9). Each run takes
-4,541 to 4,780 s (76 to 80 minutes) of CPU against the 15-minute aim, and the testbench holds the step under
-1 ns for 52 ns after each clock edge, where longer steps made ngspice stop
-(design notes). The sign-off and the checks of `bash .ci/run` took 4,822 s of wall time
-on 8 cores, against the 30-minute aim.
+8 and 4 ns earlier, over 16 periods (design review R9). The testbench holds
+the step under 1 ns for 52 ns after each clock edge, where longer steps made
+ngspice stop (design notes), and each run misses the 15-minute aim by more
+than twice.
 
 The ring testbenches store one packet and let it circulate for eight uses.
 The loss per use, fitted over all uses, is the model's pole-loss parameter
@@ -107,7 +171,10 @@ the checks of the sign-off run):
 
 The coupled figure holds the Cg term that splits the zeros (the loop model
 gives 0.466 % at tt). The drawn resonator1 alternates from use to use by 0.2
-to 0.9 % about its mean, where the schematic gives under 0.03 %. The extracted
+to 0.9 % about its mean, where the schematic gives under 0.03 %. The ring
+testbenches hold the DAC open, and the model's pair-state run found the same
+alternation with the DAC open and under 0.14 % with the DAC driven at zero
+charge, so the open DAC is the likely cause (design notes). The extracted
 netlist couples y2p to one plate of pair B by 4.35 fF. A routing that keeps y2
 off the pair plate tracks and runs the Cs1 bottom plates between vss shields
 cut the alternation to about 0.21 % at tt and 0.61 % at ff_hot in the ring
@@ -147,19 +214,27 @@ separate units.
 
 | Figure | Samples 1 to 5 | Mean | Standard deviation |
 |---|---|---|---|
-| comparator offset (schematic) | -9.12, -7.67, 16.14, -2.93, 12.64 mV | 1.81 mV | 11.8 mV |
+| comparator offset (schematic, the present comparator) | -3.80, -4.77, 9.45, -1.99, 8.12 mV | 1.40 mV | 6.83 mV |
 | pair A against pair B, output step (extracted array) | -0.008, -0.041, -0.004, 0.001, -0.043 % | -0.019 % | 0.021 % |
 
 The summer weights u by about a quarter of its top-plate capacitance, so the
 offset counts about four times larger at the modulator input. It is shaped by
 the loop like the quantization error and appears near DC in the bitstream,
-outside the band. Whether the SNDR row holds with it is for the model to show.
+outside the band, but it takes up part of the loop's stable input range. The
+first comparator (input pair 4/0.2 um, regenerative pair 1/0.13 um) gave
+-9.12, -7.67, 16.14, -2.93 and 12.64 mV (11.8 mV), and the model then missed
+64 dB at every corner, so the input pair became 8/0.4 um and the
+regenerative pair 2/0.26 um (design notes). The comparator offset figures come
+from `signoff sim` of `comparator_offset` at tt with five samples on a copy
+of the present cell (ebe4b86). The comparator figures of the crossed
+corners in the design review are those of the first comparator.
 
 The block testbenches also ran once at eight crossed corners outside CI
 (`make crossed`, design review). resonator2's common-mode margin missed at
 ss, 1.08 V, 85 C with bcs passives (52.9 degrees), and larger sense capacitors
-in ota2 gave 58.9 degrees. Four runs still fail there and stand in the
-pending list.
+in ota2 gave 58.9 degrees. Four runs still failed there. The held point of
+`resonator2_loop` is now solved once for each phase, so its runs at fs_cold
+and ss_cold_hv reach their end, and three stand in the pending list.
 
 The whole run keeps reltol 1e-4 (`make solver`). At 1e-3 it stopped at
 38.8 us at ss_cold and ended in another state at ff_hot. With the sparse
@@ -172,45 +247,18 @@ The loop budget (`make budget`, model) gives a peak SQNR of 68.2 dB with Cg and
 capacitor ratios realize is plotted in `doc/ntf.png` (model, written by
 `make plots`).
 
-## Use
-
-On a fresh machine with the IHP kit under `$PDK_ROOT`, ngspice and the
-sign-off command installed:
-
-```
-make modulator     # the whole modulator at tt, prints the demodulated amplitude and the power
-bash .ci/run       # installs what is missing, then builds, tests and signs off (make ci)
-```
-
-The whole-modulator run takes 76 to 80 minutes of CPU at each corner with the
-drawn resonator1, and `bash .ci/run` on a clean clone took 4,822 s of wall
-time on 8 cores for the sign-off and the checks, against the 30-minute aim.
-
-`make test` runs the Python tests, `make check` the pair-sequence testbenches
-of both resonators and of the clock generator, and `make budget` prints the
-loop and noise budget. `make crossed` runs every block testbench once at eight
-crossed corners outside CI, two runs at a time, in about two hours
-of wall time (doc/design_review.rst).
-
-The project needs the sign-off command `signoff`, installed on the machine.
-It judges every row of the specification at every corner, one configuration
-at a time (`signoff/modulator.toml`, `signoff/ota1.toml` and
-`signoff/resonator1.toml`, the last two for the drawn cells). The last
-line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that every failure stands in `signoff/pending` with its reason.
-
-The maintained delta-sigma package on PyPI (deltasigma 0.2.2) does not import
-with NumPy 2, so the budget script synthesizes the loop with NumPy and SciPy.
-
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | leaf cells listed in sign-off: ota1, ota2, bootstrap_switch, booster, comparator, clock_gen |
 | blocks | parents included by the testbenches: resonator1, resonator2, summer, clock_tree, bias_split, modulator |
-| benches | ngspice testbenches |
+| benches | ngspice testbenches and the decimator's SystemVerilog testbenches |
 | layout | the KLayout script that draws ota1 and resonator1 from the kit's PCells |
-| scripts | demodulator, loop budget, noise folding, noise testbench, ring check, run cost of a transient |
+| model | the real-number SystemVerilog model, one module a block, and its replay testbench |
+| rtl | the decimation filter |
+| flow | the Tcl scripts that take the decimation filter through the stock OpenROAD flow and time it |
+| scripts | demodulator with the decimator's reference, loop budget, noise folding, noise testbench, ring check, run cost of a transient, model parameter runs, model and replay drivers, modulator and decimator testbench commands, plots |
 | signoff | sign-off configurations (modulator, and ota1 and resonator1 for their drawn cells), locked limits and the pending list |
-| doc | design review, design notes, layout and noise-transfer plots |
+| doc | datasheet, design review, design notes, plots |
 | tests | pytest cases, planted faults |
