@@ -238,6 +238,10 @@ The runs:
 5. ``signoff sim`` of ``noise`` at 1961b31, .noise of the held phase folded
    at 100 kHz plus the sampling kT/C.
 
+The sign-off run of a fresh clone at 11a5eac reproduced the figures of runs
+1, 2, 4 and 5 to the printed digits, and gave 428.3, 394.0, 620.4 and
+579.4 ns of settling with the present comparator (extracted).
+
 The model misses 64 dB at ss_cold and ss_hot. The same model at tt gives
 67.65 dB without the comparator offset, so the untrimmed offset, about four
 times larger at the input than at the comparator, sets the miss. The 70 dB
@@ -452,6 +456,10 @@ The runs:
    9ffeb70.
 5. ``signoff sim`` of ``noise`` at 1961b31, .noise of the held phase folded
    at 100 kHz plus the sampling kT/C.
+
+The sign-off run of a fresh clone at 11a5eac reproduced the figures of runs
+1, 2, 4 and 5 to the printed digits, and gave 428.3, 394.0, 620.4 and
+579.4 ns of settling with the present comparator (extracted).
 
 The model misses 64 dB at ss_cold and ss_hot. The same model at tt gives
 67.65 dB without the comparator offset, so the untrimmed offset, about four

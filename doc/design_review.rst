@@ -216,7 +216,8 @@ BENCH --corner CORNER`` unless stated otherwise.
        model then gives 52.83 dB at tt against 62.23 dB without the patch
        (``signoff sim`` of the model testbench on patched and clean copies
        at 5c8fbda, model). signoff reruns model_sndr with it at every
-       corner.
+       corner, but cannot judge the catch while the row misses at ss_cold and
+       ss_hot without the fault, so the item stands in the pending list.
    * - R16
      - resonator2 lost 0.38 % of its stored value a use, where ota2's gain
        explains 0.07 %.
@@ -243,7 +244,9 @@ BENCH --corner CORNER`` unless stated otherwise.
        ss_cold, ss_hot and ff_hot against the 10 % row, with four long runs
        and their block runs on 8 cores in 34 to 36 minutes of wall time
        (``signoff sim`` of ``modulator`` at 5d8e8a3, ota1 and resonator1
-       extracted).
+       extracted). The sign-off of a fresh clone at 11a5eac gave the same
+       figures and took 3,320 s of wall time, 2,983 s for the testbenches and
+       336 s for the faults.
    * - R22
      - The noise testbench referred the Cs-branch switches through
        beta (1 + Cp/Cs) where Cr/Cs applies, 2.72 times low in amplitude.

@@ -70,6 +70,14 @@ The views and the runs behind them:
 | M | none, the model's parameters come from block runs on ota1 and resonator1 extracted | `signoff sim` of `model` at 5d8e8a3 |
 | L | logic and the stock OpenROAD flow | `signoff sim` of `decimator_bench` and `decimator_reset` at 32f538e, `decimator_flow` at d5ea867 |
 
+The sign-off run of a fresh clone at 11a5eac (`bash .ci/run`) reproduced
+every figure of E1, E3, E4 and M above to the printed digits, and gave
+428.3, 394.0, 620.4 and 579.4 ns of settling with the present comparator. Its
+sign-off took 3,320 s of wall time on 8 cores, 2,983 s for the testbenches and
+336 s for the planted faults, against the 30-minute aim. It ended in SIGNOFF
+FAIL only because the Cg fault cannot be judged while model_sndr misses
+without it, and that item now stands in the pending list.
+
 The model's SNDR is the worse of the comparator offset at plus and minus three
 standard deviations of its five fixed-seed samples at the corner. The same
 model gives 67.65 dB at tt without the offset, and the ideal loop 67.4 to
@@ -89,9 +97,9 @@ bash .ci/run       # installs what is missing, then builds, tests and signs off 
 
 The whole-modulator run takes about 650,000 to 680,000 Newton iterations at
 each corner with the drawn resonator1, 33 to 36 minutes of CPU on a quiet
-core and twice that on a loaded machine, and `bash .ci/run` on a clean clone
-took 4,822 s of wall time on 8 cores for the sign-off and the checks (at
-f222803), against the 30-minute aim.
+core and twice that on a loaded machine, and the sign-off of `bash .ci/run`
+on a clean clone took 3,320 s of wall time on 8 cores (at 11a5eac), against
+the 30-minute aim.
 
 `make test` runs the Python tests, `make check` the pair-sequence testbenches
 of both resonators and of the clock generator, and `make budget` prints the
