@@ -17,9 +17,12 @@ build: layout
 # drawn cells, from the kit's PCells
 layout: build/gds/ota1.gds build/gds/resonator1.gds build/schematic/bootstrap_switch.spice
 
+# The kit's PCell library writes its preprocessed modules under the temporary
+# folder and deletes them, so two builds at once (the fault copies) each get
+# their own folder.
 build/gds/ota1.gds build/gds/resonator1.gds &: layout/resonator1.py
-	@mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/resonator1.py
+	@mkdir -p build/gds build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/resonator1.py
 
 # The bootstrap switches drawn in resonator1 take their wiring from the
 # extraction, so the LVS of resonator1 reads the cell without its wire
