@@ -882,3 +882,14 @@ sources through Cr1/Cs1. The estimate rises to 30.2, 25.4, 31.9 and
 36.0 uVrms at tt, ss_cold, ss_hot and ff_hot, of which the sampling branch is
 6.4 to 7.9 uVrms (``signoff sim`` of ``noise`` at 1961b31, resonator1 and
 ota1 extracted).
+
+Layout builds at once
+---------------------
+
+In the second clean-clone sign-off of this release the build of the ota1
+load-ratio fault failed with a missing /tmp/SVaricap_code_pre.py, while the
+Cg fault built its own copy of the layout beside it. The kit's PCell library
+writes each preprocessed module into the temporary folder and deletes it
+after the import, so two KLayout runs at once remove each other's files. The
+layout target now gives KLayout a temporary folder inside its own build
+folder. Two builds at once in separate clones then both completed.
