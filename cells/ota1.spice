@@ -57,8 +57,8 @@ xrop dp outp vss rppd w=2u l=0.5u b=0 ; about 100 ohm
 xron dn outn vss rppd w=2u l=0.5u b=0
 
 * miller compensation
-xrzp fp zp vss rppd w=0.5u l=97u b=0 ; about 50 kohm, moves the zero into the left half plane
-xrzn fn zn vss rppd w=0.5u l=97u b=0
+xrzp fp zp vss rppd w=0.5u l=122u b=0 ; about 62 kohm, puts the zero near the crossover for phase lead at ff and 85 C
+xrzn fn zn vss rppd w=0.5u l=122u b=0
 xccp zp dp cap_cmim w=24.4u l=24.4u ; 0.9 pF
 xccn zn dn cap_cmim w=24.4u l=24.4u
 

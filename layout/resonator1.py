@@ -400,8 +400,8 @@ def draw_ota1(canvas):
 
     # passives: nulling resistors next to the trunks, so that fp and fn stay short
     passives = Row(clearance=CAP_CLEARANCE)
-    resistor_item(canvas, passives, 0.5, 97, 0, ["fp", "zp"])
-    resistor_item(canvas, passives, 0.5, 97, 0, ["fn", "zn"])
+    resistor_item(canvas, passives, 0.5, 122, 0, ["fp", "zp"])
+    resistor_item(canvas, passives, 0.5, 122, 0, ["fn", "zn"])
     resistor_item(canvas, passives, 0.5, 2, 0, ["ocm", "cmg"])
     resistor_item(canvas, passives, 2, 0.5, 0, ["dp", "outp"])
     resistor_item(canvas, passives, 2, 0.5, 0, ["dn", "outn"])
