@@ -1,6 +1,8 @@
 .subckt bias_split vdd vss ibias ib1 ib2
 
-* 2 uA in, 1 uA out to each ota
+* 2 uA in, 1 uA to each ota at equal drain voltages
+* The short mirrors run at unequal drain voltages in the modulator, so each
+* ota gets somewhat more than 1 uA.
 xmb0a ibias ibias vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmb0b ibias ibias vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmb1 pbias ibias vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -61,7 +61,7 @@ Pins
      - common mode of the resonators and the input, 0.6 V
    * - clk
      - input
-     - 400 kHz clock, 50 % duty cycle
+     - 400 kHz clock, 50 % duty cycle, rise and fall times of 5 ns or less
    * - ibias
      - input
      - 2 uA sunk from vdd into an NMOS diode
@@ -93,6 +93,10 @@ Operating conditions
      -
      - 400 kHz
      -
+   * - Clock rise and fall times
+     -
+     - 5 ns
+     - 5 ns
    * - Signal band
      - 98 kHz
      -
@@ -105,6 +109,12 @@ Operating conditions
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives),
 ss_hot (1.08 V, 85 C, wcs) and ff_hot (1.32 V, 85 C, bcs). The references
 and the bias current come from the bench, and no offset is trimmed.
+
+The testbenches drive clk through 50 Ohm with 5 ns edges, so slower clock
+edges are not covered by the figures below. A slow fall of clk stretches the
+boundary window of the pair selects, and its runt can drop the active select
+while g_p1 is still boosted, which cuts the active feedback pair from the OTA
+in p1.
 
 Performance
 -----------
@@ -128,125 +138,141 @@ with parameters from block runs at the same corner.
    * - Demodulated amplitude error, -6 dBFS
      - at most 2 %
      - 0.030 %
-     - 0.247 %
      - 0.087 %
-     - 0.207 %
-     - extracted (1)
+     - 0.087 %
+     - 0.171 %
+     - extracted
    * - Supply power
      - at most 100 uW
      - 70.2 uW
      - 54.4 uW
      - 58.9 uW
      - 87.6 uW
-     - extracted (1)
+     - extracted
    * - Peak SNDR in 4 kHz, 65536 samples
      - at least 64 dB
-     - 64.70 dB
-     - 63.51 dB
-     - 63.65 dB
-     - 65.08 dB
-     - model (2)
+     - 64.76 dB
+     - 64.38 dB
+     - 63.74 dB
+     - 64.86 dB
+     - model
    * - Amplitude of the SNDR peak
      -
-     - -4.0 dBFS
-     - -4.0 dBFS
+     - -3.0 dBFS
+     - -2.5 dBFS
      - -2.5 dBFS
      - -3.0 dBFS
-     - model (2)
+     - model
    * - Model against transistors, peak of y1
      - at most 10 %
-     - 0.646 %
-     - 0.014 %
-     - 0.055 %
-     - 0.076 %
-     - extracted and model (1)
-   * - ota1 DC gain
+     - 0.636 %
+     - 0.003 %
+     - 0.064 %
+     - 0.895 %
+     - extracted and model
+   * - ota1 DC gain, ideal 1 uA into ibias
      - at least 60 dB
      - 74.5 dB
      - 75.8 dB
      - 66.7 dB
      - 70.2 dB
-     - extracted (3)
-   * - resonator1 settling of 300 mV to 0.1 %
+     - extracted
+   * - resonator1 settling of one 300 mV packet to 0.1 %, single pair state
      - at most 800 ns
-     - 428 ns
-     - 393 ns
-     - 621 ns
-     - 580 ns
-     - extracted (3)
+     - 391 ns
+     - 376 ns
+     - 693 ns
+     - 470 ns
+     - extracted
+   * - resonator1 settling of a 0.8 V step in p1
+     -
+     - 297 ns
+     - 335 ns
+     - 520 ns
+     - 408 ns
+     - extracted
    * - resonator1 phase margin, differential and common mode, p2 held
      - at least 55 deg
-     - 63.7, 67.8 deg
-     - 72.7, 72.4 deg
-     - 61.6, 66.9 deg
-     - 55.5, 64.1 deg
-     - extracted (4)
+     - 71.3, 70.6 deg
+     - 78.7, 75.8 deg
+     - 69.4, 69.4 deg
+     - 62.7, 66.3 deg
+     - extracted
+   * - The same at 1.08 and 1.32 V and -40 and 85 C, worst of the four
+     - at least 55 deg
+     - 65.8, 68.7 deg
+     - 69.4, 68.3 deg
+     - 69.4, 68.3 deg
+     - 62.0, 65.9 deg
+     - extracted
    * - resonator1 differential phase margin, p1 held
      -
-     - 62.7 deg
-     - 71.4 deg
-     - 60.2 deg
-     - 53.0 deg
-     - extracted (4)
+     - 69.5 deg
+     - 72.5 deg
+     - 68.6 deg
+     - 61.3 deg
+     - extracted
    * - resonator2 phase margin, differential and common mode, p2 held
      - at least 55 deg
      - 71.8, 72.5 deg
      - 78.0, 75.1 deg
      - 69.7, 66.1 deg
      - 65.5, 68.5 deg
-     - extracted (4)
+     - extracted
    * - In-band input noise, an estimate
      - at most 40 uVrms
-     - 30.2 uVrms
-     - 25.4 uVrms
+     - 30.6 uVrms
+     - 26.3 uVrms
      - 31.9 uVrms
-     - 36.0 uVrms
-     - extracted (5)
+     - 35.6 uVrms
+     - extracted
    * - y1 differential peak at the sampling instants, continuous
      -
      - 0.320, 0.523 V
-     - 0.298, 0.473 V
-     - 0.298, 0.502 V
-     - 0.318, 0.520 V
-     - extracted (1)
+     - 0.297, 0.464 V
+     - 0.298, 0.500 V
+     - 0.318, 0.523 V
+     - extracted
    * - Highest gate-to-channel voltage of a boosted switch
      - 1.55 V aim at ff_hot
-     - 1.572 V
-     - 1.513 V
-     - 1.377 V
-     - 1.595 V
-     - extracted (1)
+     - 1.561 V
+     - 1.499 V
+     - 1.375 V
+     - 1.594 V
+     - extracted
    * - Comparator offset, three standard deviations
      -
      - 20.5 mV
      - 22.9 mV
      - 26.8 mV
      - 17.6 mV
-     - schematic (2)
+     - schematic
 
-The runs:
+Every figure comes from one run, ``signoff sim signoff/modulator.toml`` of
+every testbench at every corner on a fresh clone of aeb29b3. The SNDR is the
+worse of the comparator offset at plus and minus three standard deviations of
+its five fixed-seed samples at the corner, and the 70 dB stretch row is
+missed at every corner. The margins at 1.08 and 1.32 V and -40 and 85 C are
+taken on each process corner with its passives, so the ss_cold and ss_hot
+columns are the same runs. The gain row of ota1 and the settling
+row of resonator1 alone are also judged on the drawn cells by
+``signoff run signoff/ota1.toml`` and ``signoff run signoff/resonator1.toml``,
+which both end in SIGNOFF PASS on the same clone.
 
-1. ``signoff sim signoff/modulator.toml modulator`` at each corner at
-   5d8e8a3, the whole modulator from power-up with its replay.
-2. ``signoff sim`` of ``model`` at each corner at 5d8e8a3. The SNDR is the
-   worse of the comparator offset at plus and minus three standard
-   deviations. The 70 dB stretch row is missed at every corner.
-3. The sign-off run of a fresh clone at f222803 (five mismatch samples of
-   the gain at tt give 74.50 to 74.73 dB).
-4. ``signoff sim`` of ``resonator1_loop`` and ``resonator2_loop`` at
-   9ffeb70.
-5. ``signoff sim`` of ``noise`` at 1961b31, .noise of the held phase folded
-   at 100 kHz plus the sampling kT/C.
+The ota1 gain is measured with an ideal 1 uA source into ibias. In the
+modulator bias_split feeds each OTA from a mirror whose output runs at another
+drain voltage than its diode, so each OTA gets more than 1 uA and a lower gain
+than the table gives.
 
-The sign-off run of a fresh clone at 11a5eac reproduced the figures of runs
-1, 2, 4 and 5 to the printed digits, and gave 428.3, 394.0, 620.4 and
-579.4 ns of settling with the present comparator (extracted).
+The settling figure is one 300 mV packet into one pair state. In operation
+every period carries a packet and the four pair states take turns, and they do
+not all settle at the same time.
 
-The model misses 64 dB at ss_cold and ss_hot. The same model at tt gives
-67.65 dB without the comparator offset, so the untrimmed offset, about four
-times larger at the input than at the comparator, sets the miss. The 70 dB
-stretch row is out of reach for this loop order, whose ideal SQNR is 67.4 to
-67.8 dB. Typical power is 70.2 uW against the 60 uW stretch row.
+The model misses 64 dB at ss_hot. The same model gave 67.65 dB at tt without
+the comparator offset (75a36e4), so the untrimmed offset, about four times
+larger at the input than at the comparator, sets the miss. The 70 dB stretch
+row is out of reach for this loop order, whose ideal SQNR is 67.4 to 67.8 dB.
+Typical power is 70.2 uW against the 60 uW stretch row.
 
 Curves
 ------
@@ -267,10 +293,10 @@ parameters from the block runs at tt of the run named in the titles).
    :width: 500
 
 Step response of the first resonator to a 300 mV packet in p2, and its
-differential loop gain with the p2 switches held (``signoff sim`` of
-``resonator1_step`` and ``resonator1_loop`` at tt at 01faca3, resonator1 and
-ota1 extracted, the other cells schematic; written by ``make
-resonator1_plots``).
+differential loop gain with the p2 switches held (``resonator1_step`` and
+``resonator1_loop`` at tt in the run of the table, resonator1 and ota1
+extracted, the other cells schematic; plotted by
+``scripts/plot_resonator1.py``, which ``make resonator1_plots`` runs).
 
 Decimation filter
 -----------------
@@ -328,141 +354,32 @@ takes bit 50k + 49. It is formed from bits 50k - 151 to 50k + 45 by the
 197-tap CIC response, with a group delay of 102 bit periods (255 us at
 400 kHz). The first four words after reset are start-up transients.
 
-DECIMATOR_Every figure names its view. Extracted means that ota1 and resonator1 are
-simulated from their extracted layouts (capacitance only) and the other cells
-as schematics with estimated wire loads. Model means the real-number model
-with parameters from block runs at the same corner.
+The decimator's figures are logic figures, one run each, with the flow timing
+its own slow and fast corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 11 11 11 11 12
+   :widths: 50 20 30
 
    * - Figure
      - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-     - View
-   * - Demodulated amplitude error, -6 dBFS
-     - at most 2 %
-     - 0.030 %
-     - 0.247 %
-     - 0.087 %
-     - 0.207 %
-     - extracted (1)
-   * - Supply power
-     - at most 100 uW
-     - 70.2 uW
-     - 54.4 uW
-     - 58.9 uW
-     - 87.6 uW
-     - extracted (1)
-   * - Peak SNDR in 4 kHz, 65536 samples
-     - at least 64 dB
-     - 64.70 dB
-     - 63.51 dB
-     - 63.65 dB
-     - 65.08 dB
-     - model (2)
-   * - Amplitude of the SNDR peak
-     -
-     - -4.0 dBFS
-     - -4.0 dBFS
-     - -2.5 dBFS
-     - -3.0 dBFS
-     - model (2)
-   * - Model against transistors, peak of y1
-     - at most 10 %
-     - 0.646 %
-     - 0.014 %
-     - 0.055 %
-     - 0.076 %
-     - extracted and model (1)
-   * - ota1 DC gain
-     - at least 60 dB
-     - 74.5 dB
-     - 75.8 dB
-     - 66.7 dB
-     - 70.2 dB
-     - extracted (3)
-   * - resonator1 settling of 300 mV to 0.1 %
-     - at most 800 ns
-     - 428 ns
-     - 393 ns
-     - 621 ns
-     - 580 ns
-     - extracted (3)
-   * - resonator1 phase margin, differential and common mode, p2 held
-     - at least 55 deg
-     - 63.7, 67.8 deg
-     - 72.7, 72.4 deg
-     - 61.6, 66.9 deg
-     - 55.5, 64.1 deg
-     - extracted (4)
-   * - resonator1 differential phase margin, p1 held
-     -
-     - 62.7 deg
-     - 71.4 deg
-     - 60.2 deg
-     - 53.0 deg
-     - extracted (4)
-   * - resonator2 phase margin, differential and common mode, p2 held
-     - at least 55 deg
-     - 71.8, 72.5 deg
-     - 78.0, 75.1 deg
-     - 69.7, 66.1 deg
-     - 65.5, 68.5 deg
-     - extracted (4)
-   * - In-band input noise, an estimate
-     - at most 40 uVrms
-     - 30.2 uVrms
-     - 25.4 uVrms
-     - 31.9 uVrms
-     - 36.0 uVrms
-     - extracted (5)
-   * - y1 differential peak at the sampling instants, continuous
-     -
-     - 0.320, 0.523 V
-     - 0.298, 0.473 V
-     - 0.298, 0.502 V
-     - 0.318, 0.520 V
-     - extracted (1)
-   * - Highest gate-to-channel voltage of a boosted switch
-     - 1.55 V aim at ff_hot
-     - 1.572 V
-     - 1.513 V
-     - 1.377 V
-     - 1.595 V
-     - extracted (1)
-   * - Comparator offset, three standard deviations
-     -
-     - 20.5 mV
-     - 22.9 mV
-     - 26.8 mV
-     - 17.6 mV
-     - schematic (2)
+     - Value
+   * - Testbench failures (model bitstream, tone and square carrier)
+     - 0
+     - 0 of 384 words
+   * - Unknown outputs after reset (Icarus, 1,200 cycles)
+     - 0
+     - 0
+   * - Violations after detailed routing
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast corners, 5 % derate
+     - at least 0 ns
+     - 36.06 ns
+   * - Worst hold slack, slow and fast corners, 5 % derate
+     - at least 0 ns
+     - 0.172 ns
 
-The runs:
-
-1. ``signoff sim signoff/modulator.toml modulator`` at each corner at
-   5d8e8a3, the whole modulator from power-up with its replay.
-2. ``signoff sim`` of ``model`` at each corner at 5d8e8a3. The SNDR is the
-   worse of the comparator offset at plus and minus three standard
-   deviations. The 70 dB stretch row is missed at every corner.
-3. The sign-off run of a fresh clone at f222803 (five mismatch samples of
-   the gain at tt give 74.50 to 74.73 dB).
-4. ``signoff sim`` of ``resonator1_loop`` and ``resonator2_loop`` at
-   9ffeb70.
-5. ``signoff sim`` of ``noise`` at 1961b31, .noise of the held phase folded
-   at 100 kHz plus the sampling kT/C.
-
-The sign-off run of a fresh clone at 11a5eac reproduced the figures of runs
-1, 2, 4 and 5 to the printed digits, and gave 428.3, 394.0, 620.4 and
-579.4 ns of settling with the present comparator (extracted).
-
-The model misses 64 dB at ss_cold and ss_hot. The same model at tt gives
-67.65 dB without the comparator offset, so the untrimmed offset, about four
-times larger at the input than at the comparator, sets the miss. The 70 dB
-stretch row is out of reach for this loop order, whose ideal SQNR is 67.4 to
-67.8 dB. Typical power is 70.2 uW against the 60 uW stretch row.
+The figures come from the run of the performance table (aeb29b3). The flow
+placed 4,538 cells with 459 flip-flops at a 20 MHz clock, and the worst hold
+slack is that of the fast corner.

@@ -671,6 +671,67 @@ are schematic figures from ``resonator2_loop`` (``make crossed`` with the
 locked corners added). The noise estimate, the resonator2 ring and the whole
 modulator were not rerun with the new capacitors.
 
+Differential margin of resonator1 at low supply with fast, hot transistors
+---------------------------------------------------------------------------
+
+The locked corners hold fast transistors only at 1.32 V. At ff, 1.08 V, 85 C
+with bcs passives the differential margin of resonator1 with p2 held was
+54.97 degrees at a crossover of 2.89 MHz, against 55.53 degrees at ff_hot,
+and the margin with p1 held was 52.1 degrees. The margin falls with
+temperature at every process corner, and ff at 1.08 V was the only crossing
+below the row. The Miller zero of ota1, estimated near 4 MHz from the
+0.9 pF capacitor and the nulling resistor less 1/gm of the second stage, lay
+above the crossover there, so the 49 kOhm resistors (97 um of rppd) gave too
+little phase lead.
+
+Longer nulling resistors move the zero down towards the crossover. The
+table gives the worst crossing and the settling of the 300 mV packet at
+ss_hot for each length. The margins come from ``resonator1_loop`` at the four
+locked corners and sixteen crossings, and the settling from a copy of
+``resonator1_step`` with a packet in each of four successive periods, so that
+all four pair states settle one packet each. Each length was run on a copy of
+c38d355 with the resistor changed in the schematic and in the layout script
+(ota1 and resonator1 extracted).
+
+========= ============ ============ ================== ===================
+Resistor  p2 margin    p1 margin    settling, state    settling, slowest
+          ff, 1.08 V,  ff, 1.08 V,  of the settling    of four states,
+          85 C         85 C         row, ss_hot        ss_hot
+========= ============ ============ ================== ===================
+97 um     54.97 deg    52.11 deg    620.4 ns           715.8 ns
+105 um    not run      not run      641.0 ns           642.8 ns
+115 um    60.14 deg    58.28 deg    673.4 ns           674.7 ns
+122 um    62.01 deg    60.38 deg    693.1 ns           693.6 ns
+130 um    64.04 deg    62.53 deg    704.6 ns           704.6 ns
+========= ============ ============ ================== ===================
+
+The margin gains about 0.27 degrees a micrometre, but at ss_hot, where the
+wcs resistor is largest, the state of the settling row slows as the zero
+moves down, while the slowest of the four states first gets faster. The
+resistors are now 122 um long (about 62 kOhm), which meets the 60 degree aim
+of design review R19 in both phases at ff, 1.08 V, 85 C and keeps the
+settling row under 700 ns at ss_hot. At 130 um a run of the model at ss_hot
+gave 63.53 dB against 63.65 dB at 97 um. With 122 um the lowest differential
+margin at the crossed corners of ``make crossed``, each also run at both ends
+of the supply and temperature ranges, is 59.06 degrees at ss, 1.08 V, 85 C
+with bcs passives, where the p1 margin is 56.98 degrees (``resonator1_loop``
+only).
+
+In the whole set of testbenches on a fresh clone of aeb29b3 every row that
+held before still holds. The settling row of resonator1 alone in its analog
+configuration, whose gates come from ideal sources, slowed at ss_hot from
+628.4 to 716.5 ns, and the overshoot of the 300 mV step at ss_hot fell from
+21.9 to 16.2 %. The model gives 64.76, 64.38, 63.74 and 64.86 dB at tt,
+ss_cold, ss_hot and ff_hot, against 64.70, 63.51, 63.65 and 65.08 dB before.
+
+The injection sources of ``resonator1_loop`` lie across ota1's 100 Ohm output
+resistors, so the testbench measures the loop with those resistors shorted.
+A copy of the run with each resistor kept in the loop (its far end moved to a
+new node and the source placed between that node and the output) gave
+54.91 degrees at 97 um and 61.94 degrees at 122 um, against 54.97 and
+62.01 degrees from the testbench, so the short costs the figure less than
+0.1 degree.
+
 Booster start-up during the supply ramp
 ---------------------------------------
 

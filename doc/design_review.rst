@@ -56,10 +56,11 @@ BENCH --corner CORNER`` unless stated otherwise.
        load.
      - ``resonator1_loop`` and ``resonator2_loop`` print the margin with the
        p1 switches held (p1_dm_phase_margin_deg), ``resonator1_p1step`` prints
-       the settling of a 0.8 V reconnection step (p1_settle_ns). In the
-       sign-off run the p1 margin of resonator1 is 63.3 to 81.9 degrees and
-       that of resonator2 64.7 to 82.2 degrees over the four corners
-       (schematic).
+       the settling of a 0.8 V reconnection step (p1_settle_ns). The p1
+       margin of resonator1 is 61.3 to 72.5 degrees over the four corners and
+       60.4 degrees at worst over the sixteen crossings of supply and
+       temperature, and that of resonator2 59.4 to 76.0 degrees (``signoff
+       sim`` at aeb29b3, ota1 and resonator1 extracted).
    * - R4
      - A switch rule of RC under 20 ns allows about 40 kOhm in series with a
        feedback pair, a pole next to the loop crossover.
@@ -129,7 +130,7 @@ BENCH --corner CORNER`` unless stated otherwise.
      - minor
      - The strobe is delayed from the fall of p1e by more than the turn-off
        of the top-plate switches at ss_cold.
-     - ``clock_gen`` prints the strobe delay after p1e falls. With the present clock generator the strobe rises 12.5 ns (tt), 17.3 ns (ss_cold) and 9.8 ns (ff_hot) after p1e falls, and 12.2 ns or more before p2 rises (``clock_gen`` at each corner, schematic). ``modulator`` prints the departure of u and y1 at the fall of p1e from a line through their values 8 and 4 ns earlier: 103 and 112 uV (tt), 100 and 175 uV (ss_cold), over the 50 uV aim (sign-off run of f222803, extracted resonator1). In a 13 us run at tt the strobe was still at 0 V at the fall of p1e and rose 12.3 ns later, so the figure is the edge of p1e itself and not kickback (design notes). The testbench now prints strobe_delay_ns, the shortest delay over 16 periods, which has not yet been through a whole run. The item stands in the pending list.
+     - ``clock_gen`` prints the strobe delay after p1e falls. With the present clock generator the strobe rises 12.5 ns (tt), 17.3 ns (ss_cold) and 9.8 ns (ff_hot) after p1e falls, and 12.2 ns or more before p2 rises (``clock_gen`` at each corner, schematic). ``modulator`` prints the departure of u and y1 at the fall of p1e from a line through their values 8 and 4 ns earlier: 109 and 111 uV (tt), 105 and 152 uV (ss_cold), over the 50 uV aim, and strobe_delay_ns, the shortest delay of the strobe after the fall of p1e over 16 periods: 12.3, 17.2, 15.8 and 9.8 ns at tt, ss_cold, ss_hot and ff_hot (``signoff sim`` at aeb29b3, extracted resonator1). The strobe therefore rises after the instant of the figure, which is the edge of p1e itself and not kickback (design notes). The item stands in the pending list.
    * - R10
      - The CPU budget assumed an unmeasured 8 minutes per 160-cycle run.
      - minor
@@ -137,9 +138,11 @@ BENCH --corner CORNER`` unless stated otherwise.
        measured.
      - ``modulator`` prints cpu_s, time_points and newton_iterations. The
        whole run took 2,774 to 2,849 s of CPU at the four corners with about
-       185,000 time points on the schematic, and takes 4,541 to 4,780 s with
-       the drawn resonator1 (sign-off run of f222803), so it misses the
-       15-minute aim by five times. The time points gather in the 50 ns
+       185,000 time points on the schematic. With the drawn resonator1 it
+       takes 646,855 to 680,336 Newton iterations and 185,390 to 192,949
+       time points, 3,657 to 3,803 s of CPU with eight runs at once on 8
+       cores (``signoff sim`` at aeb29b3), so it misses the 15-minute aim
+       by four times. The time points gather in the 50 ns
        after each clock edge, where each gate transition of the clock tree
        and the switches costs 50 to 60 points at reltol 1e-4. The miss
        stands in the pending list.
@@ -187,9 +190,9 @@ BENCH --corner CORNER`` unless stated otherwise.
        continuously, and the highest gate-to-channel voltage of each switch
        group. On the schematic resonator1 the highest gate-to-channel
        voltage at ff_hot was 1.542 V. With the drawn resonator1 y1 peaks at
-       0.318 V at the sampling instants and 0.519 V in the kick at ff_hot,
-       but a p1 bottom-plate switch sees 1.595 V at 2.55 us, in the first
-       periods after power-up, over the 1.55 V aim (sign-off run of f222803).
+       0.318 V at the sampling instants and 0.523 V in the kick at ff_hot,
+       but a p1 switch sees 1.594 V in the first periods after
+       power-up, over the 1.55 V aim (``signoff sim`` at aeb29b3).
        A 20 ns delay of g_p1 gave 1.378 V in a short run but made the whole
        run stop at tt, so it was taken out (design notes). The miss stands in
        the pending list.
@@ -240,13 +243,12 @@ BENCH --corner CORNER`` unless stated otherwise.
        makes the model's block runs beside it, and replays the model's
        first resonator from the run's own samples.
      - ``modulator`` at every corner in sign-off prints
-       resonator1_peak_error_pct: 0.646, 0.014, 0.055 and 0.076 % at tt,
-       ss_cold, ss_hot and ff_hot against the 10 % row, with four long runs
-       and their block runs on 8 cores in 34 to 36 minutes of wall time
-       (``signoff sim`` of ``modulator`` at 5d8e8a3, ota1 and resonator1
-       extracted). The sign-off of a fresh clone at 11a5eac gave the same
-       figures and took 3,320 s of wall time, 2,983 s for the testbenches and
-       336 s for the faults.
+       resonator1_peak_error_pct: 0.636, 0.003, 0.064 and 0.895 % at tt,
+       ss_cold, ss_hot and ff_hot against the 10 % row (``signoff sim`` at
+       aeb29b3, ota1 and resonator1 extracted). Four long runs and their
+       block runs took 34 to 36 minutes of wall time on 8 cores at 5d8e8a3,
+       and the sign-off of a fresh clone at 11a5eac took 3,320 s of wall
+       time, 2,983 s for the testbenches and 336 s for the faults.
    * - R22
      - The noise testbench referred the Cs-branch switches through
        beta (1 + Cp/Cs) where Cr/Cs applies, 2.72 times low in amplitude.
@@ -255,10 +257,11 @@ BENCH --corner CORNER`` unless stated otherwise.
        gain from its own node, Cr1/Cs1 for the Cs1 and Cg branch, the DAC
        switches and the input sampling.
      - ``tests/test_noisefold.py`` with a known Cr/Cs fails on the old
-       referral. ``noise`` gives 30.2, 25.4, 31.9 and 36.0 uVrms at tt,
-       ss_cold, ss_hot and ff_hot, of which the sampling branch is 6.4 to
-       7.9 uVrms, against 29.6, 24.6, 31.0 and 35.4 uVrms before (``signoff
-       sim`` at 1961b31, resonator1 and ota1 extracted, an estimate).
+       referral. ``noise`` gives 30.6, 26.3, 31.9 and 35.6 uVrms at tt,
+       ss_cold, ss_hot and ff_hot, of which the sampling branch is 6.5 to
+       8.0 uVrms (``signoff sim`` at aeb29b3, resonator1 and ota1 extracted,
+       an estimate). At 1961b31 the new referral moved them from 29.6, 24.6,
+       31.0 and 35.4 uVrms to 30.2, 25.4, 31.9 and 36.0 uVrms.
    * - R23
      - Pair-state losses from the two 66 us ring transients inside the
        model testbench would put the planted model fault past CI's limit.
@@ -295,9 +298,9 @@ BENCH --corner CORNER`` unless stated otherwise.
      - The replay starts from the circuit's y1 in periods 30 and 31 and is
        compared from period 32 on.
      - ``modulator`` prints resonator1_peak_error_whole_pct beside the row,
-       the replay of the whole run from empty pairs: 59.7, 85.1, 74.0 and
-       0.77 % at tt, ss_cold, ss_hot and ff_hot, against 0.014 to 0.646 %
-       from period 32 (``modulator`` at 5d8e8a3).
+       the replay of the whole run from empty pairs: 59.7, 85.4, 74.0 and
+       7.11 % at tt, ss_cold, ss_hot and ff_hot, against 0.003 to 0.895 %
+       from period 32 (``modulator`` at aeb29b3).
    * - R27
      - Inside a command a measure that finds nothing keeps an older value,
        so a stale sample could enter the replay.
@@ -308,6 +311,13 @@ BENCH --corner CORNER`` unless stated otherwise.
      - ``tests/test_modulator_bench.py`` (samples of a waveform with a known
        answer, a swapped edge, a missing file) and ``modulator`` at every
        corner.
+   * - R28
+     - resonator1's differential margin with p2 held was 54.97 deg at ff,
+       1.08 V, 85 C, a crossing that no locked corner runs.
+     - serious
+     - ota1's nulling resistors are 62 kOhm (122 um), was 49 kOhm.
+     - ``resonator1_loop`` rows at sixteen crossings: 62.01 deg at worst
+       (extracted).
 
 Crossed corners
 ---------------

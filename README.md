@@ -42,46 +42,42 @@ has no layout, so the table says which cells were extracted. The datasheet
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | View | Status |
 |---|---|---|---|---|---|---|---|
-| demodulated amplitude error | at most 2 % | 0.030 % | 0.247 % | 0.087 % | 0.207 % | E1 | met |
-| power | at most 100 uW (stretch 60 uW) | 70.2 uW | | | | E1 | met (stretch missed) |
-| ota1 DC gain | at least 60 dB | 74.5 dB | 75.8 dB | 66.7 dB | 70.2 dB | E2 | met |
-| ota1 DC gain, five mismatch samples at tt | at least 60 dB | 74.50 to 74.73 dB | | | | E2 | met |
-| resonator1 settling of a 300 mV step | at most 800 ns | 428 ns | 393 ns | 621 ns | 580 ns | E2 | met |
-| resonator1 differential margin, p2 held | at least 55 deg | 63.7 deg | 72.7 deg | 61.6 deg | 55.5 deg | E3 | met |
-| resonator1 common-mode margin, p2 held | at least 55 deg | 67.8 deg | 72.4 deg | 66.9 deg | 64.1 deg | E3 | met |
-| resonator2 differential margin, p2 held | at least 55 deg | 71.8 deg | 78.0 deg | 69.7 deg | 65.5 deg | E3 | met |
-| resonator2 common-mode margin, p2 held | at least 55 deg | 72.5 deg | 75.1 deg | 66.1 deg | 68.5 deg | E3 | met |
-| in-band input noise, an estimate | at most 40 uVrms | 30.2 uVrms | 25.4 uVrms | 31.9 uVrms | 36.0 uVrms | E4 | met |
-| model peak SNDR in 4 kHz | at least 64 dB (stretch 70 dB) | 64.70 dB | 63.51 dB | 63.65 dB | 65.08 dB | M | missed at ss_cold and ss_hot, pending |
-| model against transistors, resonator1 peak | at most 10 % | 0.646 % | 0.014 % | 0.055 % | 0.076 % | E1 | met |
+| demodulated amplitude error | at most 2 % | 0.030 % | 0.087 % | 0.087 % | 0.171 % | E | met |
+| power | at most 100 uW (stretch 60 uW) | 70.2 uW | | | | E | met (stretch missed) |
+| ota1 DC gain, ideal 1 uA into ibias | at least 60 dB | 74.5 dB | 75.8 dB | 66.7 dB | 70.2 dB | E | met |
+| ota1 DC gain, ideal 1 uA into ibias, five mismatch samples at tt | at least 60 dB | 74.38 to 74.84 dB | | | | E | met |
+| resonator1 settling of one 300 mV packet, single pair state | at most 800 ns | 391 ns | 376 ns | 693 ns | 470 ns | E | met |
+| resonator1 differential margin, p2 held | at least 55 deg | 71.3 deg | 78.7 deg | 69.4 deg | 62.7 deg | E | met |
+| resonator1 common-mode margin, p2 held | at least 55 deg | 70.6 deg | 75.8 deg | 69.4 deg | 66.3 deg | E | met |
+| resonator1 differential margin, p2 held, 1.08 and 1.32 V at -40 and 85 C | at least 55 deg | 65.8 deg | 69.4 deg | 69.4 deg | 62.0 deg | E | met |
+| resonator1 common-mode margin, p2 held, 1.08 and 1.32 V at -40 and 85 C | at least 55 deg | 68.7 deg | 68.3 deg | 68.3 deg | 65.9 deg | E | met |
+| resonator2 differential margin, p2 held | at least 55 deg | 71.8 deg | 78.0 deg | 69.7 deg | 65.5 deg | E | met |
+| resonator2 common-mode margin, p2 held | at least 55 deg | 72.5 deg | 75.1 deg | 66.1 deg | 68.5 deg | E | met |
+| in-band input noise, an estimate | at most 40 uVrms | 30.6 uVrms | 26.3 uVrms | 31.9 uVrms | 35.6 uVrms | E | met |
+| model peak SNDR in 4 kHz | at least 64 dB (stretch 70 dB) | 64.76 dB | 64.38 dB | 63.74 dB | 64.86 dB | M | missed at ss_hot, pending |
+| model against transistors, resonator1 peak | at most 10 % | 0.636 % | 0.003 % | 0.064 % | 0.895 % | E | met |
 | decimator testbench failures | 0 | 0 | | | | L | met |
 | decimator unknown outputs after reset | 0 | 0 | | | | L | met |
 | decimator route violations | 0 | 0 | | | | L | met |
 | decimator worst setup and hold slack, 5 % derate | at least 0 ns | 36.06 ns, 0.172 ns | | | | L | met |
 
-The views and the runs behind them:
-
-| View | Cells extracted | Run |
-|---|---|---|
-| E1 | ota1, resonator1 | `signoff sim signoff/modulator.toml modulator` at each corner at 5d8e8a3, the comparator of this release |
-| E2 | ota1 (and resonator1 for settling) | sign-off run of a fresh clone at f222803; ota1 and resonator1 are unchanged since, the comparator that loads the settling testbench is not |
-| E3 | ota1, resonator1 | `signoff sim` of `resonator1_loop` and `resonator2_loop` at 9ffeb70 |
-| E4 | ota1, resonator1 | `signoff sim` of `noise` at 1961b31 (Cs-branch sources referred through Cr1/Cs1) |
-| M | none, the model's parameters come from block runs on ota1 and resonator1 extracted | `signoff sim` of `model` at 5d8e8a3 |
-| L | logic and the stock OpenROAD flow | `signoff sim` of `decimator_bench` and `decimator_reset` at 32f538e, `decimator_flow` at d5ea867 |
-
-The sign-off run of a fresh clone at 11a5eac (`bash .ci/run`) reproduced
-every figure of E1, E3, E4 and M above to the printed digits, and gave
-428.3, 394.0, 620.4 and 579.4 ns of settling with the present comparator. Its
-sign-off took 3,320 s of wall time on 8 cores, 2,983 s for the testbenches and
-336 s for the planted faults, against the 30-minute aim. It ended in SIGNOFF
-FAIL only because the Cg fault cannot be judged while model_sndr misses
-without it, and that item now stands in the pending list.
+Every figure comes from `signoff sim signoff/modulator.toml` of every
+testbench at every corner on a fresh clone of aeb29b3. E means ota1 and
+resonator1 extracted, M the model with its parameters from block runs on
+them, and L the decimator's logic and the stock OpenROAD flow. The rows at
+1.08 and 1.32 V and -40 and 85 C give the worst of the four crossings on each
+process corner with its passives, so the ss_cold and ss_hot columns are the
+same runs. The gain is measured with an ideal 1 uA source into ibias. In the
+modulator each OTA is fed by bias_split, whose mirrors run at unequal drain
+voltages, so it gets more than 1 uA and a lower gain than the table gives.
+The settling figure is one packet into one pair state. In operation every
+period carries a packet and the four pair states take turns, and they do not
+all settle at the same time.
 
 The model's SNDR is the worse of the comparator offset at plus and minus three
 standard deviations of its five fixed-seed samples at the corner. The same
-model gives 67.65 dB at tt without the offset, and the ideal loop 67.4 to
-67.8 dB, so the offset sets the miss at the slow corners and the 70 dB
+model gave 67.65 dB at tt without the offset (75a36e4), and the ideal loop
+67.4 to 67.8 dB, so the offset sets the miss at ss_hot and the 70 dB
 stretch row is out of reach for this loop order (design notes, Comparator
 offset in the model SNDR).
 
@@ -97,7 +93,8 @@ bash .ci/run       # installs what is missing, then builds, tests and signs off 
 
 The whole-modulator run takes about 650,000 to 680,000 Newton iterations at
 each corner with the drawn resonator1, 33 to 36 minutes of CPU on a quiet
-core and twice that on a loaded machine, and the sign-off of `bash .ci/run`
+core and about 62 minutes with eight runs at once (the run of the table above),
+and the sign-off of `bash .ci/run`
 on a clean clone took 3,320 s of wall time on 8 cores (at 11a5eac), against
 the 30-minute aim.
 
@@ -128,10 +125,10 @@ signoff labels a figure schematic while any cell that its
 testbench simulates has no layout, so `signoff/resonator1.toml` judges its
 settling row on resonator1 alone (`benches/resonator1_alone.sp`), driven by
 ideal phases at the clock tree's edges and loaded by the summer and a copy of
-resonator2's sampling input. It gives 428.6, 381.7, 628.4 and 578.8 ns
-(extracted, `signoff sim signoff/resonator1.toml resonator1_step` at
-95f21c0), and `signoff run signoff/resonator1.toml` ends in SIGNOFF PASS
-(fresh clone of d31c6b5).
+resonator2's sampling input. `signoff run signoff/resonator1.toml` gives
+387.0, 374.2, 716.5 and 467.8 ns at tt, ss_cold, ss_hot and ff_hot
+(extracted) and ends in SIGNOFF PASS, and `signoff run signoff/ota1.toml`
+ends in SIGNOFF PASS (fresh clone of aeb29b3).
 
 The whole-modulator testbench is a command (`scripts/modulator_bench.py`). It
 runs the plain deck `benches/modulator.sp` from power-up with a -6 dBFS
@@ -140,19 +137,20 @@ start-up periods, and makes the model's block runs beside the long run. It
 then replays the model's first resonator with the run's own samples (the Cs1
 input plate at each fall of p1e, y2p and y2n, the bit of each p2), starting
 from the circuit's y1 in periods 30 and 31, and compares the peak of y1 at the
-sampling instants from period 32 on. It gives these further figures (E1):
+sampling instants from period 32 on. It gives these further figures (E):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| demodulated amplitude (0.300 V applied) | 0.3001 V | 0.2993 V | 0.2997 V | 0.3006 V |
+| demodulated amplitude (0.300 V applied) | 0.3001 V | 0.2997 V | 0.2997 V | 0.3005 V |
 | supply power | 70.2 uW | 54.4 uW | 58.9 uW | 87.6 uW |
-| y1 differential peak at the sampling instants, continuous | 0.320 V, 0.523 V | 0.298 V, 0.473 V | 0.298 V, 0.502 V | 0.318 V, 0.520 V |
-| y2 differential peak at the sampling instants, continuous | 0.253 V, 0.280 V | 0.295 V, 0.330 V | 0.316 V, 0.352 V | 0.256 V, 0.283 V |
-| highest gate-to-channel voltage of a boosted switch | 1.572 V | 1.513 V | 1.377 V | 1.595 V |
-| disturbance of u and y1 at the sampling instant | 110 uV, 111 uV | 84 uV, 182 uV | 81 uV, 131 uV | 86 uV, 115 uV |
-| replay error from period 32, and over the whole run from empty pairs | 0.646 %, 59.7 % | 0.014 %, 85.1 % | 0.055 %, 74.0 % | 0.076 %, 0.77 % |
-| CPU of the long run, time points, Newton iterations | 2,091 s, 194,264, 674,662 | 2,133 s, 193,457, 681,922 | 2,012 s, 186,462, 649,560 | 2,045 s, 190,964, 654,866 |
-| CPU of the block runs beside it | 325 s | 336 s | 301 s | 312 s |
+| y1 differential peak at the sampling instants, continuous | 0.320 V, 0.523 V | 0.297 V, 0.464 V | 0.298 V, 0.500 V | 0.318 V, 0.523 V |
+| y2 differential peak at the sampling instants, continuous | 0.253 V, 0.280 V | 0.318 V, 0.352 V | 0.316 V, 0.353 V | 0.280 V, 0.306 V |
+| highest gate-to-channel voltage of a boosted switch | 1.561 V | 1.499 V | 1.375 V | 1.594 V |
+| disturbance of u and y1 at the sampling instant | 109 uV, 111 uV | 105 uV, 152 uV | 81 uV, 132 uV | 86 uV, 113 uV |
+| strobe after the fall of p1e | 12.3 ns | 17.2 ns | 15.8 ns | 9.8 ns |
+| replay error from period 32, and over the whole run from empty pairs | 0.636 %, 59.7 % | 0.003 %, 85.4 % | 0.064 %, 74.0 % | 0.895 %, 7.11 % |
+| CPU of the long run, time points, Newton iterations | 3,803 s, 192,949, 670,955 | 3,803 s, 192,843, 680,336 | 3,657 s, 185,390, 646,855 | 3,707 s, 189,582, 651,992 |
+| CPU of the block runs beside it | 509 s | 528 s | 492 s | 501 s |
 
 The replay over the whole run keeps the partial transfers of the power-up,
 when the booster top plates are still low, in its lossless pole (design
@@ -164,30 +162,32 @@ the departure of u and y1 at the fall of p1e from a line through their values
 8 and 4 ns earlier, over 16 periods (design review R9). The testbench holds
 the step under 1 ns for 52 ns after each clock edge, where longer steps made
 ngspice stop (design notes), and each run misses the 15-minute aim by more
-than twice.
+than twice. The CPU figures above come from eight runs at once on 8 cores.
 
 The ring testbenches store one packet and let it circulate for eight uses.
 The loss per use, fitted over all uses, is the model's pole-loss parameter
-(`signoff sim` of `resonator1_ring` and `resonator2_ring` at 187bafd, tt from
-the checks of the sign-off run):
+(`resonator1_ring` and `resonator2_ring` in the run of the results table):
 
 | Loss per use | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| resonator1 alone, far plates of Cg on vcm | -0.015 % | -0.006 % | 0.008 % | -0.015 % |
-| resonator1 coupled to resonator2 through Cg | 0.407 % | 0.418 % | 0.408 % | 0.404 % |
-| resonator2 | 0.112 % | 0.109 % | 0.241 % | 0.152 % |
+| resonator1 alone, far plates of Cg on vcm | -0.050 % | -0.022 % | -0.008 % | -0.068 % |
+| resonator1 coupled to resonator2 through Cg | 0.373 % | 0.408 % | 0.394 % | stop |
+| resonator2 | 0.112 % | 0.110 % | 0.241 % | 0.151 % |
 
 The coupled figure holds the Cg term that splits the zeros (the loop model
-gives 0.466 % at tt). The drawn resonator1 alternates from use to use by 0.2
-to 0.9 % about its mean, where the schematic gives under 0.03 %. The ring
-testbenches hold the DAC open, and the model's pair-state run found the same
-alternation with the DAC open and under 0.14 % with the DAC driven at zero
-charge, so the open DAC is the likely cause (design notes). The extracted
-netlist couples y2p to one plate of pair B by 4.35 fF. A routing that keeps y2
-off the pair plate tracks and runs the Cs1 bottom plates between vss shields
-cut the alternation to about 0.21 % at tt and 0.61 % at ff_hot in the ring
-testbench (extracted), but it is kept off the main line until a whole-modulator
-run has been made on it (pending, design notes).
+gives 0.466 % at tt). The coupled run at ff_hot stopped with "timestep too
+small" at 0.305 us in the supply ramp, after r3_cmc warnings of diverged node
+voltages, and stands in the pending list (design notes). The drawn resonator1
+alternates from use to use by 0.2 to 1.0 % about its mean, where the
+schematic gives under 0.03 %. The ring testbenches hold the DAC open, and the
+model's pair-state run found the same alternation with the DAC open and under
+0.14 % with the DAC driven at zero charge, so the open DAC is the likely cause
+(design notes). The extracted netlist couples y2p to one plate of pair B by
+4.35 fF. A routing that keeps y2 off the pair plate tracks and runs the Cs1
+bottom plates between vss shields cut the alternation to about 0.21 % at tt
+and 0.61 % at ff_hot in the ring testbench (extracted, with the former nulling
+resistors), but it is kept off the main line until a whole-modulator run has
+been made on it (pending, design notes).
 
 ota1 and resonator1 are drawn in KLayout from the kit's PCells by
 `layout/resonator1.py` (`make layout`), which places the devices in rows and
@@ -203,8 +203,8 @@ LVS.
 
 | Cell | Size | Area | Extraction | Wiring capacitance |
 |---|---|---|---|---|
-| ota1 | 404.2 by 154.3 um | 62,375 um2 | about 6 s | 1,665 fF |
-| resonator1 | 481.2 by 655.7 um | 315,526 um2 | about 6 s | 5,011 fF |
+| ota1 | 404.2 by 154.3 um | 62,375 um2 | about 6 s | 1,691 fF |
+| resonator1 | 481.2 by 655.7 um | 315,526 um2 | about 6 s | 5,037 fF |
 
 On the extracted ratios the budget script puts the noise zeros at 98,807 and
 101,193 Hz and gives 68.06 dB of peak SQNR (model), against 68.18 dB from the
@@ -223,7 +223,7 @@ separate units.
 | Figure | Samples 1 to 5 | Mean | Standard deviation |
 |---|---|---|---|
 | comparator offset (schematic, the present comparator) | -3.80, -4.77, 9.45, -1.99, 8.12 mV | 1.40 mV | 6.83 mV |
-| pair A against pair B, output step (extracted array) | -0.008, -0.041, -0.004, 0.001, -0.043 % | -0.019 % | 0.021 % |
+| pair A against pair B, output step (extracted array) | 0.027, -0.020, -0.031, 0.037, -0.006 % | 0.001 % | 0.030 % |
 
 The summer weights u by about a quarter of its top-plate capacitance, so the
 offset counts about four times larger at the modulator input. It is shaped by
@@ -232,9 +232,8 @@ outside the band, but it takes up part of the loop's stable input range. The
 first comparator (input pair 4/0.2 um, regenerative pair 1/0.13 um) gave
 -9.12, -7.67, 16.14, -2.93 and 12.64 mV (11.8 mV), and the model then missed
 64 dB at every corner, so the input pair became 8/0.4 um and the
-regenerative pair 2/0.26 um (design notes). The comparator offset figures come
-from `signoff sim` of `comparator_offset` at tt with five samples on a copy
-of the present cell (ebe4b86). The comparator figures of the crossed
+regenerative pair 2/0.26 um (design notes). The comparator offset and pair
+figures come from the run of the results table (aeb29b3). The comparator figures of the crossed
 corners in the design review are those of the first comparator.
 
 The block testbenches also ran once at eight crossed corners outside CI
