@@ -773,6 +773,21 @@ fs_cold (``make crossed CROSSED_BENCHES="resonator1_p1step clock_tree"`` at
 7eafa0e, drawn resonator1, schematic elsewhere), with the 0.8 V step settled
 in 233 to 744 ns (744 ns at ss_hot_bcs).
 
+Coupled ring run at ff_hot with the 62 kOhm nulling resistors
+--------------------------------------------------------------
+
+With 122 um nulling resistors in ota1, the coupled run of
+``resonator1_ring`` (the second transient of the testbench, with y2 returned
+through Cg) stopped at ff_hot with "timestep too small" at 0.305 us, in the
+supply ramp at about 0.4 V, after r3_cmc warnings of node voltages above their
+vmax on resistors of resonator1 and the clock generator. The first run of
+the same testbench, with the far plates of Cg on vcm, reached its end
+(-0.068 % a use). The same testbench on a copy of c38d355 with 97 um
+resistors reached the end of both runs at ff_hot, so the stop follows the
+netlist change, as the whole-modulator notes expect of these stops. The
+testbench runs in CI only at tt (``make check``), where both runs end. The
+stop is not fixed and stands in the pending list.
+
 Held operating point of resonator2 at fs_cold and ss_cold_hv
 -------------------------------------------------------------
 
