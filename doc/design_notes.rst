@@ -732,6 +732,14 @@ new node and the source placed between that node and the output) gave
 62.01 degrees from the testbench, so the short costs the figure less than
 0.1 degree.
 
+At three of the sixteen crossings (tt at 85 C with 1.08 and 1.32 V, ff at
+-40 C and 1.08 V) source stepping fails on the held point of
+``resonator1_loop``, and ngspice's transient fallback leaves 66 to 104 mV of
+differential output, so those three margins may not come from the DC
+solution. Five crossings did so with 97 um resistors. The worst crossing and
+the four locked corners converge without it. The cause was not traced and
+the item stands in the pending list.
+
 Booster start-up during the supply ramp
 ---------------------------------------
 
