@@ -105,6 +105,22 @@ Operating conditions
      -
      - 50 Ohm with 1 nF at the pin, inputs 1 kOhm per side
      -
+   * - Power-up ramp of vdd, references, vcm and ibias, clock running
+     -
+     - 1 us
+     -
+
+The figures hold for the power-up of the testbenches, in which vdd, vrefp,
+vrefn, vcm and the bias current ramp linearly from 0 together in 1 us and clk
+runs at its full level from the start of the ramp, so that its first high
+phase lasts through it. No other supply ramp or power-up order is covered. A
+slower supply ramp with the clock running fails. While the supply is low, a
+feedback pair of the first resonator can take charge of the wrong common
+mode, and no switch resets it, which lets the charge survive every
+reconnection. Whenever that pair is connected, the summing node sits outside
+ota1's input range, where neither ota1 nor its common-mode loop can pull it
+back, and the modulator runs on with ota1's inputs out of range in some pair
+states.
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives),
 ss_hot (1.08 V, 85 C, wcs) and ff_hot (1.32 V, 85 C, bcs). The references

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work against the specification, by
 working concrete cases through it, and reviewed again after the first cut was
 measured (R11 to R15 and the rows after them). Each fault below was shown with
-a failing case and fixed in the plan. The last column names the test or run that covers
-it. Figures are schematic figures from ``signoff sim signoff/modulator.toml
-BENCH --corner CORNER`` unless stated otherwise.
+a failing case, and its Fix column says how it was fixed or that it was not.
+The last column names the test or run that covers it. Figures are schematic
+figures from ``signoff sim signoff/modulator.toml BENCH --corner CORNER``
+unless stated otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -318,6 +319,12 @@ BENCH --corner CORNER`` unless stated otherwise.
      - ota1's nulling resistors are 62 kOhm (122 um), was 49 kOhm.
      - ``resonator1_loop`` rows at sixteen crossings: 62.01 deg at worst
        (extracted).
+   * - R29
+     - A slower supply ramp with the clock running leaves wrong common-mode
+       charge on a feedback pair, which no switch clears.
+     - serious
+     - Not fixed. The datasheet names the power-up.
+     - The transient testbenches power up in 1 us, and none ramps slower.
 
 Crossed corners
 ---------------
