@@ -32,7 +32,8 @@ across both stages.
 The first resonator and its OTA are drawn from the kit's PCells. Cs1 and
 both feedback pairs of both sides are 8 um unit cap_cmim cells in one
 common-centroid array with a ring of dummies, and Cg is one small cap_cmim
-per side at the array's centre.
+per side at the array's centre. Short substrate ties inside the device rows
+keep every part of an nmos within 20 um of a tie.
 
 .. image:: resonator1_layout.png
    :width: 400
@@ -265,7 +266,12 @@ with parameters from block runs at the same corner.
      - schematic
 
 Every figure comes from one run, ``signoff sim signoff/modulator.toml`` of
-every testbench at every corner on a fresh clone of aeb29b3. The SNDR is the
+every testbench at every corner on a fresh clone of aeb29b3, before the three
+substrate ties in the core row of ota1. With the ties, ``signoff sim`` at tt
+gives 74.5 dB of ota1 gain, 391.6 ns of settling, margins of 71.3 deg
+differential and 70.6 deg common mode, and 65.9 deg at worst over the tt
+crossings, all extracted, and the other rows were not rerun on that layout.
+The SNDR is the
 worse of the comparator offset at plus and minus three standard deviations of
 its five fixed-seed samples at the corner, and the 70 dB stretch row is
 missed at every corner. The margins at 1.08 and 1.32 V and -40 and 85 C are

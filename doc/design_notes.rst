@@ -531,6 +531,15 @@ the tracks of the row run between the tap and the devices (LU.a and LU.b). A
 short tap inside the row now follows every 12 um of devices, and its own pin
 ties it to the tap track.
 
+Latch-up distance in the core row of ota1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tap of the ota1 core row lies 19 um below the row, under the row's
+tracks, so parts of its nmos lay up to 24.2 um from a substrate tie (LU.b,
+20 um). Three short taps inside the row, on both sides of the input quad and
+after the mirrored half, now bring every part of its N+Activ within 18.8 um of
+a tie, measured on the GDS of ``make layout``.
+
 Pads and tie vias in the tap bands
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -433,13 +433,18 @@ def draw_ota1(canvas):
     mos_item(canvas, core, "nmos", 20, 1, 4, "fp", "vcasc", "xp")
     mos_item(canvas, core, "nmos", 2, 2, 1, "xp", "vcm", "cs")
     mos_item(canvas, core, "nmos", 2, 2, 1, "vdd", "cmg", "cs")
+    # taps on both sides of the input quad and after the mirrored half keep
+    # every device within 20 um of one, since the row's own tap lies 19 um below
+    tap_item(canvas, core)
     for drain, gate in [("xp", "inp"), ("xn", "inn"), ("xn", "inn"), ("xp", "inp")]:
         mos_item(canvas, core, "nmos", 1.1, 2, 1, drain, gate, "tail")
+    tap_item(canvas, core)
     mos_item(canvas, core, "nmos", 2, 2, 1, "vdd", "cmg", "cs")
     mos_item(canvas, core, "nmos", 2, 2, 1, "xn", "vcm", "cs")
     mos_item(canvas, core, "nmos", 20, 1, 4, "fn", "vcasc", "xn")
     mos_item(canvas, core, "nmos", 0.94, 3.7, 1, "dn", "fn", "vss")
     core.cursor += 2.0
+    tap_item(canvas, core)
     mos_item(canvas, core, "nmos", 0.37, 2, 1, "pl", "inp", "qt")
     mos_item(canvas, core, "nmos", 0.37, 2, 1, "pl", "inn", "qt")
     mos_item(canvas, core, "nmos", 4.7, 4, 1, "rep", "rep", "qt")

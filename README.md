@@ -62,17 +62,22 @@ has no layout, so the table says which cells were extracted. The datasheet
 | decimator worst setup and hold slack, 5 % derate | at least 0 ns | 36.06 ns, 0.172 ns | | | | L | met |
 
 Every figure comes from `signoff sim signoff/modulator.toml` of every
-testbench at every corner on a fresh clone of aeb29b3. E means ota1 and
-resonator1 extracted, M the model with its parameters from block runs on
-them, and L the decimator's logic and the stock OpenROAD flow. The rows at
-1.08 and 1.32 V and -40 and 85 C give the worst of the four crossings on each
-process corner with its passives, so the ss_cold and ss_hot columns are the
-same runs. The gain is measured with an ideal 1 uA source into ibias. In the
-modulator each OTA is fed by bias_split, whose mirrors run at unequal drain
-voltages, so it gets more than 1 uA and a lower gain than the table gives.
-The settling figure is one packet into one pair state. In operation every
-period carries a packet and the four pair states take turns, and they do not
-all settle at the same time.
+testbench at every corner on a fresh clone of aeb29b3, before the three
+substrate ties in the core row of ota1 (design notes, Latch-up distance in the
+core row of ota1). With the ties, `signoff sim` at tt gives 74.5 dB of ota1
+gain (ota1_dc), 391.6 ns of settling (resonator1_step), margins of 71.3 deg
+differential and 70.6 deg common mode, and 65.9 deg at worst over the tt
+crossings (resonator1_loop), all extracted, and the other rows were not rerun
+on that layout. E means ota1 and resonator1 extracted, M the model with its
+parameters from block runs on them, and L the decimator's logic and the stock
+OpenROAD flow. The rows at 1.08 and 1.32 V and -40 and 85 C give the worst of
+the four crossings on each process corner with its passives, so the ss_cold
+and ss_hot columns are the same runs. The gain is measured with an ideal 1 uA
+source into ibias. In the modulator each OTA is fed by bias_split, whose
+mirrors run at unequal drain voltages, so it gets more than 1 uA and a lower
+gain than the table gives. The settling figure is one packet into one pair
+state. In operation every period carries a packet and the four pair states
+take turns, and they do not all settle at the same time.
 
 The model's SNDR is the worse of the comparator offset at plus and minus three
 standard deviations of its five fixed-seed samples at the corner. The same
