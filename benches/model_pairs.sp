@@ -13,6 +13,9 @@ vvdd vdd 0 pwl(0 0 1u {vdd})
 * zero sources whose corners hold the step under 1 ns after each clock edge,
 * as in the modulator testbench
 .include benches/step_grid.spice
+* a zero source whose corners hold the step at 1 ns through the power-up
+* ramp, where the step control alone can collapse
+vramp_grid ramp_grid 0 pulse(0 0 0 1n 1n 1n 4n 300)
 
 * resonator1 with its far Cg plates on vcm, resonator2 fed from the testbench
 xres1 vdd 0 inp inn cgp cgn vrefp vrefn vcm ib1 p1 p2 bit bitb

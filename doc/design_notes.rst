@@ -540,6 +540,26 @@ tracks, so parts of its nmos lay up to 24.2 um from a substrate tie (LU.b,
 after the mirrored half, now bring every part of its N+Activ within 18.8 um of
 a tie, measured on the GDS of ``make layout``.
 
+Power-up step in the pair run of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the ties in the ota1 core row, the pair run of the model parameters
+(``benches/model_pairs.sp``) stopped at tt 0.40 us into the supply ramp with
+timestep too small. The sparse solver passed tt but stopped at ss_cold in the
+same ramp, so the step control is at fault, not the solver. A zero source
+with a corner every 1 ns through the first 1.2 us now holds the step in the
+ramp, and the run ends at every corner.
+
+Operating point of the noise testbench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.noise solves its operating point again. With the ties its search at ss_cold
+ended in the transient fallback after source stepping failed, although the
+op before it had converged. The testbench now sets the nodesets to that
+point before .noise, as the loop testbenches do. The input noise then reads
+30.6, 26.3, 31.9 and 35.6 uVrms at tt, ss_cold, ss_hot and ff_hot, the
+figures of the results table (signoff sim of the noise testbench, extracted).
+
 Pads and tie vias in the tap bands
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -40,6 +40,9 @@ let op_out_dm_mv = 1000*(v(y1p) - v(y1n))
 echo "op_sum_cm_mv = $&op_sum_cm_mv"
 echo "op_out_cm_mv = $&op_out_cm_mv"
 echo "op_out_dm_mv = $&op_out_dm_mv"
+* .noise solves its point again, so the nodesets take this one first
+.include "{folder}/held_point.spice"
+reset
 alter @vrp[acmag] = 1
 noise v(y1p,y1n) vrp dec 20 100 50meg 1
 setplot noise1
@@ -172,6 +175,8 @@ def main():
     blocks = "\n".join(f'.include "{ROOT}/blocks/{name}.spice"' for name in BLOCKS
                        if not (name == "resonator1" and resonator1_instances is not None))
     (folder / "held_phase.spice").write_text(held_phase(resonator1_instances))
+    (folder / "held_point.spice").write_text(flatten((ROOT / "benches/held_point.spice").read_text(),
+                                                     resonator1_instances))
     deck = folder / "noise.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 blocks=blocks, root=ROOT, folder=folder))
