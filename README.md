@@ -67,24 +67,26 @@ substrate ties in the core row of ota1 (design notes, Latch-up distance in the
 core row of ota1). With the ties, `signoff sim` at tt gives 74.5 dB of ota1
 gain (ota1_dc), 391.6 ns of settling (resonator1_step), margins of 71.3 deg
 differential and 70.6 deg common mode, and 65.9 deg at worst over the tt
-crossings (resonator1_loop), all extracted, and the other rows were not rerun
-on that layout. E means ota1 and resonator1 extracted, M the model with its
-parameters from block runs on them, and L the decimator's logic and the stock
-OpenROAD flow. The rows at 1.08 and 1.32 V and -40 and 85 C give the worst of
-the four crossings on each process corner with its passives, so the ss_cold
-and ss_hot columns are the same runs. The gain is measured with an ideal 1 uA
-source into ibias. In the modulator each OTA is fed by bias_split, whose
-mirrors run at unequal drain voltages, so it gets more than 1 uA and a lower
-gain than the table gives. The settling figure is one packet into one pair
-state. In operation every period carries a packet and the four pair states
-take turns, and they do not all settle at the same time.
+crossings (resonator1_loop), all extracted at 9bea17b. At 2833a21 the input
+noise is the same at every corner (noise, extracted) and the model SNDR reads
+64.76, 63.97, 63.45 and 64.88 dB, which misses at ss_cold too (model). The
+other rows were not rerun on that layout. E means ota1 and resonator1
+extracted, M the model with its parameters from block runs on them, and L the
+decimator's logic and the stock OpenROAD flow. The rows at 1.08 and 1.32 V and
+-40 and 85 C give the worst of the four crossings on each process corner with
+its passives, so the ss_cold and ss_hot columns are the same runs. The gain is
+measured with an ideal 1 uA source into ibias. In the modulator each OTA is
+fed by bias_split, whose mirrors run at unequal drain voltages, so it gets
+more than 1 uA and a lower gain than the table gives. The settling figure is
+one packet into one pair state. In operation every period carries a packet and
+the four pair states take turns, and they do not all settle at the same time.
 
 The model's SNDR is the worse of the comparator offset at plus and minus three
 standard deviations of its five fixed-seed samples at the corner. The same
 model gave 67.65 dB at tt without the offset (75a36e4), and the ideal loop
-67.4 to 67.8 dB, so the offset sets the miss at ss_hot and the 70 dB
-stretch row is out of reach for this loop order (design notes, Comparator
-offset in the model SNDR).
+67.4 to 67.8 dB, so the offset sets the misses at ss_hot and, with the ties,
+at ss_cold, and the 70 dB stretch row is out of reach for this loop order
+(design notes, Comparator offset in the model SNDR).
 
 ## Use
 
