@@ -84,9 +84,13 @@ def flatten(text, resonator1_instances):
     return re.sub(r"xres1\.(x\w+)\.(\w+)", flat, text)
 
 
+def bench_file(name, resonator1_instances):
+    """A file of benches/, with the names inside an extracted resonator1 made flat as the extraction names them."""
+    return flatten((ROOT / "benches" / name).read_text(), resonator1_instances)
+
+
 def held_phase(resonator1_instances):
-    """The held-phase lines, with the names inside an extracted resonator1 made flat as the extraction names them."""
-    return flatten((ROOT / "benches/held_phase.spice").read_text(), resonator1_instances)
+    return bench_file("held_phase.spice", resonator1_instances)
 
 
 def statements(text):
@@ -174,9 +178,8 @@ def main():
     resonator1_instances = instances_of(os.environ["SIGNOFF_NETLIST"], "resonator1")
     blocks = "\n".join(f'.include "{ROOT}/blocks/{name}.spice"' for name in BLOCKS
                        if not (name == "resonator1" and resonator1_instances is not None))
-    (folder / "held_phase.spice").write_text(held_phase(resonator1_instances))
-    (folder / "held_point.spice").write_text(flatten((ROOT / "benches/held_point.spice").read_text(),
-                                                     resonator1_instances))
+    for name in ("held_phase.spice", "held_point.spice"):
+        (folder / name).write_text(bench_file(name, resonator1_instances))
     deck = folder / "noise.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 blocks=blocks, root=ROOT, folder=folder))
