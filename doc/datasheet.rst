@@ -271,16 +271,16 @@ substrate ties in the core row of ota1. With the ties, ``signoff sim`` at tt
 gives 74.5 dB of ota1 gain, 391.6 ns of settling, margins of 71.3 deg
 differential and 70.6 deg common mode, and 65.9 deg at worst over the tt
 crossings, all extracted at 9bea17b. At 2833a21 the input noise is the same at
-every corner and the model SNDR reads 64.76, 63.97, 63.45 and 64.88 dB. The
-other rows were not rerun on that layout. The SNDR is the worse of the
-comparator offset at plus and minus three standard deviations of its five
-fixed-seed samples at the corner, and the 70 dB stretch row is missed at every
-corner. The margins at 1.08 and 1.32 V and -40 and 85 C are taken on each
-process corner with its passives, so the ss_cold and ss_hot columns are the
-same runs. The gain row of ota1 and the settling row of resonator1 alone are
-also judged on the drawn cells by ``signoff run signoff/ota1.toml`` and
-``signoff run signoff/resonator1.toml``, which both end in SIGNOFF PASS on the
-same clone.
+every corner (extracted) and the model SNDR reads 64.76, 63.97, 63.45 and
+64.88 dB (model). The other rows were not rerun on that layout. The SNDR is
+the worse of the comparator offset at plus and minus three standard deviations
+of its five fixed-seed samples at the corner, and the 70 dB stretch row is
+missed at every corner. The margins at 1.08 and 1.32 V and -40 and 85 C are
+taken on each process corner with its passives, so the ss_cold and ss_hot
+columns are the same runs. The gain row of ota1 and the settling row of
+resonator1 alone are also judged on the drawn cells by ``signoff run
+signoff/ota1.toml`` and ``signoff run signoff/resonator1.toml``, which both
+end in SIGNOFF PASS on the same clone.
 
 The ota1 gain is measured with an ideal 1 uA source into ibias. In the
 modulator bias_split feeds each OTA from a mirror whose output runs at another
@@ -292,11 +292,11 @@ every period carries a packet and the four pair states take turns, and they do
 not all settle at the same time.
 
 The model misses 64 dB at ss_hot, and with the ties at ss_cold too (63.97 dB
-at 2833a21). The same model gave 67.65 dB at tt without the comparator offset
-(75a36e4), so the untrimmed offset, about four times larger at the input than
-at the comparator, sets the misses. The 70 dB stretch row is out of reach for
-this loop order, whose ideal SQNR is 67.4 to 67.8 dB. Typical power is 70.2 uW
-against the 60 uW stretch row.
+at 2833a21, model). The same model gave 67.65 dB at tt without the comparator
+offset (75a36e4), so the untrimmed offset, about four times larger at the
+input than at the comparator, sets the misses. The 70 dB stretch row is out of
+reach for this loop order, whose ideal SQNR is 67.4 to 67.8 dB. Typical power
+is 70.2 uW against the 60 uW stretch row.
 
 Curves
 ------

@@ -554,11 +554,11 @@ Operating point of the noise testbench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .noise solves its operating point again. With the ties its search at ss_cold
-ended in the transient fallback after source stepping failed, although the
-op before it had converged. The testbench now sets the nodesets to that
-point before .noise, as the loop testbenches do. The input noise then reads
-30.6, 26.3, 31.9 and 35.6 uVrms at tt, ss_cold, ss_hot and ff_hot, the
-figures of the results table (signoff sim of the noise testbench, extracted).
+ended in the transient fallback after source stepping failed, although the op
+before it had converged. The testbench now sets the nodesets to that point
+before .noise, as the loop testbenches do. The input noise then reads 30.6,
+26.3, 31.9 and 35.6 uVrms at tt, ss_cold, ss_hot and ff_hot, the figures of
+the results table (signoff sim of the noise testbench at 2833a21, extracted).
 
 Pads and tie vias in the tap bands
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
